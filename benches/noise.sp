@@ -1,0 +1,29 @@
+lawake-lna noise: input-referred noise over 800 to 1000 MHz with coil loss
+.include board.inc
+.include pins_static.inc
+.include dc_trim.inc
+
+vdd vdd 0 {vdd}
+vddd vddd 0 {vddd}
+
+* RF SOURCE AND LOAD
+vs src 0 dc 0 ac 1
+rs src in 50
+xlg in rfin gate_coil
+cmix rfout 0 50f
+
+* enabled
+ven en_s 0 {vdd}
+ren en_s en 50
+
+xdut vdd vddd 0 rfin rfout en iref trim_clk trim_start rst_n code_load ci0 ci1 ci2 ci3 ci4
++ code0 code1 code2 code3 code4 trim_done trim_fail lna_top
+
+.control
+noise v(rfout) vs lin 21 800e6 1000e6
+setplot previous
+set wr_singlescale
+set wr_vecnames
+wrdata noise.txt inoise_spectrum
+.endc
+.end

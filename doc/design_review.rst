@@ -1,0 +1,110 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had only the
+specification and the plan, and each finding below was worked through by hand
+against the plan and the kit's model files. The plan carries every fix. The
+table gives each failing case, how serious it is, what we changed, and the bench
+or test that keeps it covered. Benches are the decks under ``benches/`` run by
+``signoff run signoff/lna.toml``; logic tests are ``tests/logic``.
+
+Plan review
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 40 26 18
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR1
+     - serious
+     - The half-LSB cell stayed on during the comparisons. A target at code
+       16.3 then compared as 16.5, lost the bit and ended at 15, so every
+       result sat 0.5 to 1.5 LSB low (to -2.4 %) and the trim budget reached
+       6.2 %.
+     - The half cell is on in operation and off for the whole search (HALF),
+       which puts the result within half an LSB.
+     - ``trim`` bench (core_ma at every corner and sample); logic test cases
+       with the target between two codes
+   * - DR2
+     - serious
+     - The 2 mA core current drops 3 mV in the series loss of Ls, so M1 ran
+       about 3 % below ten times Ms, an error the trim cannot see. With DR1 the
+       typical corner gave 1.897 mA.
+     - Mr, Ms and the boost units carry 17 ohm source resistors, ten times the
+       coil model's 1.8 ohm loss.
+     - ``trim`` bench, core_ma at every corner
+   * - DR3
+     - serious
+     - With Cex half of the loop capacitance, the MIM corners moved the input
+       resonance to 871 and 930 MHz. S11 reached -6.6 dB at 800 MHz (ff_hot) and
+       -7.1 dB at 1000 MHz (ss_hot), and the tank shift left 18.0 dB of gain.
+     - Both networks are sized at the MIM corners. With M1 at L = 0.35 um its
+       own Cgs carries most of the loop capacitance and Cex is 0.21 pF, so the
+       MIM shift moves the resonance by under 1 %.
+     - ``ac`` bench at every corner; the cap-low and cap-high crossings outside CI
+   * - DR4
+     - serious
+     - The gate node (Cc and Ct, up to 14.7 pF) charged from the DAC's 0.2 mA
+       alone. The RC one-shot ended at 80 to 90 ns with the gate 0.3 V short, so
+       1 dB came at 340 ns (ff_hot) and 373 ns (ss, cold, res and cap low).
+     - BOOST adds three Mr units and three DAC copies at the same current
+       density, so about 0.8 mA charges the gate during the pulse, which starts
+       from the reference's READY.
+     - ``wakeup`` bench at every corner; the passive crossings outside CI
+   * - DR5
+     - serious
+     - The logic did not see EN. EN falling after the first bit pulled Mr down,
+       every later compare kept its bit and CODE ended at 01111 with TRIM_DONE
+       high. TRIM_START with EN low wrote code 31 over a good code.
+     - EN reaches the logic through a two-flop synchroniser. EN low aborts a
+       search, restores the previous code and raises TRIM_FAIL, and TRIM_START
+       is refused while EN is low.
+     - logic test cases for EN falling mid-search, TRIM_START with EN low and
+       RST_N mid-search
+   * - DR6
+     - serious
+     - Rs2 tied VDD to the IREF pad, so a board that grounds the test pin drew
+       0.5 mA in power-down at ff_hot, 250 times the 2 uA limit.
+     - Rs1 and Rs2 reach their pins through matched series switches that close
+       only during a search.
+     - ``powerdown`` bench with IREF tied to VSS
+   * - DR7
+     - serious
+     - The sense drop was 440 mV at nominal, which falls to 391 mV at ff_hot with
+       low resistors and to 368 mV cold, under the 400 mV that the comparator
+       needs.
+     - Rs1 and Rs2 drop 480 mV at nominal.
+     - ``trim`` bench, sense_min_mv at every corner and sample
+   * - DR8
+     - minor
+     - After a short EN-low pulse (high 60 ns, low 40 ns, high again) the RC
+       timing node was still charged, so the second one-shot was short and the
+       gate settled through Rb in about 510 ns.
+     - The timing node is discharged whenever EN is low.
+     - ``wakeup`` bench, whose EN has that pulse before the measured edge
+   * - DR9
+     - minor
+     - Behind Rb the Cc and Ct charge left 2 to 2.4 % of each DAC step after a
+       100 ns clock, 0.3 LSB on the first steps, which a search without
+       redundancy cannot correct.
+     - The search holds the fast-start switch closed, so each step settles
+       through Mr, and the first bit gets extra settle clocks.
+     - ``trim`` bench
+   * - DR10
+     - minor
+     - The noise budget counted 0.1 for coil and Rb losses where Lg, Ls and Rb
+       come to 0.17 in noise factor.
+     - The budget uses 0.17, and the noise is referred to 290 K.
+     - ``noise`` bench (scripts/nf.tcl refers the source noise to 290 K)
+   * - DR11
+     - minor
+     - The S11 bound on the input Q used 11 % of detuning, where the 800 MHz edge
+       is 0.236, which needs a Q under 1.84 even when centred. The wake budget
+       gave two release windows.
+     - The bound and one release window (60 to 150 ns after READY) are corrected.
+     - ``ac`` and ``wakeup`` benches

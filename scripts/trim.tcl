@@ -1,0 +1,74 @@
+#!/usr/bin/env tclsh
+source [file join [file dirname [info script]] wave.tcl]
+
+namespace eval trim {}
+
+proc trim::edges {table name direction} {
+    set times [wave::scale $table]
+    set values [wave::column $table $name]
+    set level [expr {0.5 * ([tcl::mathfunc::max {*}$values] + [tcl::mathfunc::min {*}$values])}]
+    return [wave::crossings $times $values $level $direction]
+}
+
+proc trim::level {table name t} {
+    set values [wave::column $table $name]
+    set high [tcl::mathfunc::max {*}$values]
+    return [expr {[wave::at [wave::scale $table] $values $t] > 0.5 * $high}]
+}
+
+# Figures of one search: the core current before it (the reset code) and after it,
+# the code it ended on, and the smaller sense drop just before the last compare
+# period ends. The record must run at least 300 ns past TRIM_DONE.
+proc trim::figures {table window} {
+    set times [wave::scale $table]
+    set core [wave::column $table core]
+
+    set starts [trim::edges $table trim_start rise]
+    if {![llength $starts]} {
+        wave::fail "TRIM_START never rises"
+    }
+    set start [lindex $starts 0]
+    set dones [lmap t [trim::edges $table trim_done rise] {expr {$t > $start ? $t : [continue]}}]
+    if {![llength $dones]} {
+        wave::fail "TRIM_DONE never rises after TRIM_START at [format %.4g $start] s"
+    }
+    set done [lindex $dones 0]
+    set stop [lindex $times end]
+    if {$stop - $done < 300e-9} {
+        wave::fail "the record ends [format %.0f [expr {($stop - $done) * 1e9}]] ns after TRIM_DONE"
+    }
+    if {[trim::level $table trim_fail $stop]} {
+        wave::fail "TRIM_FAIL is high at the end of the search"
+    }
+
+    # The last compare period ends on the clock edge that raises TRIM_DONE, and its
+    # edge may cross a little after TRIM_DONE does.
+    set compares [lmap t [trim::edges $table latch fall] {expr {$t > $start && $t <= $done + 20e-9 ? $t : [continue]}}]
+    if {[llength $compares] != 5} {
+        wave::fail "[llength $compares] compare periods in the search, not 5"
+    }
+    set last [expr {[lindex $compares end] - 1e-9}]
+    set drops [lmap name {drop_replica drop_reference} {wave::at $times [wave::column $table $name] $last}]
+
+    set code 0
+    foreach bit {0 1 2 3 4} {
+        incr code [expr {[trim::level $table code$bit $stop] << $bit}]
+    }
+
+    return [dict create \
+        untrimmed_ma [expr {1e3 * [wave::mean $times $core [expr {$start - $window}] $start]}] \
+        core_ma [expr {1e3 * [wave::mean $times $core [expr {$stop - $window}] $stop]}] \
+        code $code \
+        sense_min_mv [expr {1e3 * [tcl::mathfunc::min {*}$drops]}] \
+        search_ns [expr {1e9 * ($done - $start)}]]
+}
+
+proc trim::main {arguments} {
+    set options [wave::options {-window 200e-9} $arguments trim.txt]
+    set figures [trim::figures [wave::read [dict get $options file]] [wave::number $options -window]]
+    dict for {name value} $figures {
+        puts [format [expr {$name eq "code" ? "%s = %d" : "%s = %.4f"}] $name $value]
+    }
+}
+
+wave::run trim {trim::main $::argv}

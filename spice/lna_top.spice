@@ -1,0 +1,43 @@
+* lawake-lna top level
+.subckt lna_top VDD VDDD VSS RFIN RFOUT EN IREF TRIM_CLK TRIM_START RST_N
++ CODE_LOAD CODE_IN0 CODE_IN1 CODE_IN2 CODE_IN3 CODE_IN4
++ CODE0 CODE1 CODE2 CODE3 CODE4 TRIM_DONE TRIM_FAIL
+
+* RF PATH
+xfeed VSS RFIN G BIAS ENB lna_feed
+xcore VSS G S1 RFOUT VCAS BIAS SNS FS BOOST lna_core
+xdegen S1 VSS lna_degen
+xtank VDD RFOUT lna_tank
+
+* BIAS AND WAKE
+xref VDD VSS ENI IU ICAS READY lna_ref
+xcasc VDD VSS ICAS ENI VCAS lna_casc
+xdac VDD VSS IU CODE0 CODE1 CODE2 CODE3 CODE4 HALF BOOST ENI BIAS lna_dac
+xwake VDD VSS EN READY BUSY ENI ENB FS BOOST lna_wake
+
+* TRIM
+xcomp VDD VSS LATCH BUSY SNS IREF CMP lna_comp
+xtrim VDDD VSS TRIM_CLK RST_N EN TRIM_START CMP CODE_IN0 CODE_IN1 CODE_IN2 CODE_IN3 CODE_IN4 CODE_LOAD
++ CODE0 CODE1 CODE2 CODE3 CODE4 TRIM_DONE TRIM_FAIL BUSY LATCH HALF lna_trim
+
+* WIRE ESTIMATES
+* Routes between blocks at about 0.15 fF/um, 130 to 270 um long in a macro of
+* about 400 x 300 um. They go once the blocks are placed and extracted.
+cw_bias BIAS VSS 30f
+cw_sns SNS VSS 20f
+cw_vcas VCAS VSS 20f
+cw_iref IREF VSS 40f
+cw_fs FS VSS 30f
+cw_boost BOOST VSS 40f
+cw_eni ENI VSS 40f
+cw_enb ENB VSS 30f
+cw_latch LATCH VSS 20f
+cw_cmp CMP VSS 20f
+cw_half HALF VSS 30f
+cw_busy BUSY VSS 30f
+cw_code0 CODE0 VSS 30f
+cw_code1 CODE1 VSS 30f
+cw_code2 CODE2 VSS 30f
+cw_code3 CODE3 VSS 30f
+cw_code4 CODE4 VSS 30f
+.ends lna_top

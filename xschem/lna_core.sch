@@ -1,0 +1,190 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {CASCODE PAIR} 0 -420 0 0 0.4 0.4 {}
+T {BIAS MIRROR, 1:10 TO M1} 700 -420 0 0 0.4 0.4 {}
+T {BOOST UNITS} 1500 -420 0 0 0.4 0.4 {}
+T {SENSE COPY} 2300 -420 0 0 0.4 0.4 {}
+C {iopin.sym} -300 -380 0 0 {name=p1 lab=VSS}
+C {iopin.sym} -300 -350 0 0 {name=p2 lab=G}
+C {iopin.sym} -300 -320 0 0 {name=p3 lab=S1}
+C {iopin.sym} -300 -290 0 0 {name=p4 lab=OUT}
+C {ipin.sym} -300 -260 0 0 {name=p5 lab=VCAS}
+C {iopin.sym} -300 -230 0 0 {name=p6 lab=BIAS}
+C {iopin.sym} -300 -200 0 0 {name=p7 lab=SNS}
+C {ipin.sym} -300 -170 0 0 {name=p8 lab=FS}
+C {ipin.sym} -300 -140 0 0 {name=p9 lab=BOOST}
+C {sky130_fd_pr/nfet_01v8.sym} 100 -200 0 0 {name=M2 L=0.15 W=300 nf=60 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 120 -230 0 1 {name=l1 lab=OUT}
+C {lab_pin.sym} 80 -200 0 0 {name=l2 lab=VCAS}
+C {lab_pin.sym} 120 -200 0 1 {name=l3 lab=VSS}
+C {lab_pin.sym} 120 -170 0 1 {name=l4 lab=D1}
+T {minimum L for the cascode; 300 um is enough
+for gm, and more only loads node D1} 160 -250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 100 0 0 0 {name=M1 L=0.35 W=550 nf=110 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 120 -30 0 1 {name=l5 lab=D1}
+C {lab_pin.sym} 80 0 0 0 {name=l6 lab=G}
+C {lab_pin.sym} 120 0 0 1 {name=l7 lab=VSS}
+C {lab_pin.sym} 120 30 0 1 {name=l8 lab=S1}
+T {2.0 mA at gm/ID near 13, Cgs about 0.9 pF;
+L = 0.35 um, not 0.5 um, keeps fT high enough
+for the noise figure at ss and 85 C, and the
+gate area (190 um2) still gives 1.1 % mirror sigma} 160 -40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 0 0 0 {name=Cex model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {lab_pin.sym} 400 -30 0 1 {name=l9 lab=G}
+C {lab_pin.sym} 400 30 0 1 {name=l10 lab=S1}
+T {0.21 pF across g-s lowers the input Q so
+S11 spans the band at the MIM corners;
+bottom plate on S1} 430 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 -200 0 0 {name=Mrc L=0.15 W=30 nf=6 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 -230 0 1 {name=l11 lab=BIAS}
+C {lab_pin.sym} 780 -200 0 0 {name=l12 lab=VCAS}
+C {lab_pin.sym} 820 -200 0 1 {name=l13 lab=VSS}
+C {lab_pin.sym} 820 -170 0 1 {name=l14 lab=DR}
+T {M2 / 10, so Mr sits at M1's Vds} 860 -220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=Mr L=0.35 W=55 nf=11 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 -30 0 1 {name=l15 lab=DR}
+C {lab_pin.sym} 780 0 0 0 {name=l16 lab=BIAS}
+C {lab_pin.sym} 820 0 0 1 {name=l17 lab=VSS}
+C {lab_pin.sym} 820 30 0 1 {name=l18 lab=SR}
+T {M1 / 10, same 5 um fingers} 860 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 820 120 0 0 {name=Rr W=5.73 L=0.5 model=res_high_po spiceprefix=X mult=6}
+C {lab_pin.sym} 820 90 0 1 {name=l19 lab=SR}
+C {lab_pin.sym} 820 150 0 1 {name=l20 lab=VSS}
+C {lab_pin.sym} 800 120 0 0 {name=l21 lab=VSS}
+T {six in parallel, 17 ohm: ten times the DC loss
+of Ls, so Mr's source sits as high as M1's} 860 100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 -300 0 0 {name=Mb1 L=0.15 W=10 nf=2 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1520 -330 0 1 {name=l22 lab=BIAS}
+C {lab_pin.sym} 1480 -300 0 0 {name=l23 lab=BOOST}
+C {lab_pin.sym} 1520 -300 0 1 {name=l24 lab=VSS}
+C {lab_pin.sym} 1520 -270 0 1 {name=l25 lab=DB1}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 -200 0 0 {name=Mbc1 L=0.15 W=30 nf=6 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1520 -230 0 1 {name=l26 lab=DB1}
+C {lab_pin.sym} 1480 -200 0 0 {name=l27 lab=VCAS}
+C {lab_pin.sym} 1520 -200 0 1 {name=l28 lab=VSS}
+C {lab_pin.sym} 1520 -170 0 1 {name=l29 lab=NB1}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 0 0 0 {name=Mb1r L=0.35 W=55 nf=11 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1520 -30 0 1 {name=l30 lab=NB1}
+C {lab_pin.sym} 1480 0 0 0 {name=l31 lab=BIAS}
+C {lab_pin.sym} 1520 0 0 1 {name=l32 lab=VSS}
+C {lab_pin.sym} 1520 30 0 1 {name=l33 lab=SB1}
+C {sky130_fd_pr/res_high_po.sym} 1520 120 0 0 {name=Rb1 W=5.73 L=0.5 model=res_high_po spiceprefix=X mult=6}
+C {lab_pin.sym} 1520 90 0 1 {name=l34 lab=SB1}
+C {lab_pin.sym} 1520 150 0 1 {name=l35 lab=VSS}
+C {lab_pin.sym} 1500 120 0 0 {name=l36 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 -300 0 0 {name=Mb2 L=0.15 W=10 nf=2 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1720 -330 0 1 {name=l37 lab=BIAS}
+C {lab_pin.sym} 1680 -300 0 0 {name=l38 lab=BOOST}
+C {lab_pin.sym} 1720 -300 0 1 {name=l39 lab=VSS}
+C {lab_pin.sym} 1720 -270 0 1 {name=l40 lab=DB2}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 -200 0 0 {name=Mbc2 L=0.15 W=30 nf=6 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1720 -230 0 1 {name=l41 lab=DB2}
+C {lab_pin.sym} 1680 -200 0 0 {name=l42 lab=VCAS}
+C {lab_pin.sym} 1720 -200 0 1 {name=l43 lab=VSS}
+C {lab_pin.sym} 1720 -170 0 1 {name=l44 lab=NB2}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 0 0 0 {name=Mb2r L=0.35 W=55 nf=11 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1720 -30 0 1 {name=l45 lab=NB2}
+C {lab_pin.sym} 1680 0 0 0 {name=l46 lab=BIAS}
+C {lab_pin.sym} 1720 0 0 1 {name=l47 lab=VSS}
+C {lab_pin.sym} 1720 30 0 1 {name=l48 lab=SB2}
+C {sky130_fd_pr/res_high_po.sym} 1720 120 0 0 {name=Rb2 W=5.73 L=0.5 model=res_high_po spiceprefix=X mult=6}
+C {lab_pin.sym} 1720 90 0 1 {name=l49 lab=SB2}
+C {lab_pin.sym} 1720 150 0 1 {name=l50 lab=VSS}
+C {lab_pin.sym} 1700 120 0 0 {name=l51 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1900 -300 0 0 {name=Mb3 L=0.15 W=10 nf=2 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1920 -330 0 1 {name=l52 lab=BIAS}
+C {lab_pin.sym} 1880 -300 0 0 {name=l53 lab=BOOST}
+C {lab_pin.sym} 1920 -300 0 1 {name=l54 lab=VSS}
+C {lab_pin.sym} 1920 -270 0 1 {name=l55 lab=DB3}
+C {sky130_fd_pr/nfet_01v8.sym} 1900 -200 0 0 {name=Mbc3 L=0.15 W=30 nf=6 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1920 -230 0 1 {name=l56 lab=DB3}
+C {lab_pin.sym} 1880 -200 0 0 {name=l57 lab=VCAS}
+C {lab_pin.sym} 1920 -200 0 1 {name=l58 lab=VSS}
+C {lab_pin.sym} 1920 -170 0 1 {name=l59 lab=NB3}
+C {sky130_fd_pr/nfet_01v8.sym} 1900 0 0 0 {name=Mb3r L=0.35 W=55 nf=11 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1920 -30 0 1 {name=l60 lab=NB3}
+C {lab_pin.sym} 1880 0 0 0 {name=l61 lab=BIAS}
+C {lab_pin.sym} 1920 0 0 1 {name=l62 lab=VSS}
+C {lab_pin.sym} 1920 30 0 1 {name=l63 lab=SB3}
+C {sky130_fd_pr/res_high_po.sym} 1920 120 0 0 {name=Rb3 W=5.73 L=0.5 model=res_high_po spiceprefix=X mult=6}
+C {lab_pin.sym} 1920 90 0 1 {name=l64 lab=SB3}
+C {lab_pin.sym} 1920 150 0 1 {name=l65 lab=VSS}
+C {lab_pin.sym} 1900 120 0 0 {name=l66 lab=VSS}
+T {three more Mr units while BOOST is high, so the
+x4 DAC current leaves BIAS at the final Vgs;
+the 10 um switches drop about 20 mV at 200 uA} 1500 200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2300 -200 0 0 {name=Msc L=0.15 W=30 nf=6 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2320 -230 0 1 {name=l67 lab=SNS}
+C {lab_pin.sym} 2280 -200 0 0 {name=l68 lab=VCAS}
+C {lab_pin.sym} 2320 -200 0 1 {name=l69 lab=VSS}
+C {lab_pin.sym} 2320 -170 0 1 {name=l70 lab=DS}
+C {sky130_fd_pr/nfet_01v8.sym} 2300 0 0 0 {name=Ms L=0.35 W=55 nf=11 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2320 -30 0 1 {name=l71 lab=DS}
+C {lab_pin.sym} 2280 0 0 0 {name=l72 lab=BIAS}
+C {lab_pin.sym} 2320 0 0 1 {name=l73 lab=VSS}
+C {lab_pin.sym} 2320 30 0 1 {name=l74 lab=SS}
+C {sky130_fd_pr/res_high_po.sym} 2320 120 0 0 {name=Rs W=5.73 L=0.5 model=res_high_po spiceprefix=X mult=6}
+C {lab_pin.sym} 2320 90 0 1 {name=l75 lab=SS}
+C {lab_pin.sym} 2320 150 0 1 {name=l76 lab=VSS}
+C {lab_pin.sym} 2300 120 0 0 {name=l77 lab=VSS}
+T {a copy of Mr for the trim: carries M1 / 10
+only while the sense switch is closed} 2360 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 -300 0 0 {name=Mfs L=0.15 W=10 nf=2 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 -330 0 1 {name=l78 lab=BIAS}
+C {lab_pin.sym} 380 -300 0 0 {name=l79 lab=FS}
+C {lab_pin.sym} 420 -300 0 1 {name=l80 lab=VSS}
+C {lab_pin.sym} 420 -270 0 1 {name=l81 lab=G}
+T {fast-start switch across Rb: 10 um, under 150 ohm
+at 0.8 V Vgs, 15 fF on the gate when open} 460 -320 0 0 0.2 0.2 {}
