@@ -18,7 +18,7 @@ IREF ?= 100u
 
 # BUILD
 
-build: $(NETLISTS) build/logic/lna_trim.spice
+build: $(NETLISTS) build/logic/lna_trim.spice benches/trim_clock.inc
 
 # xschem wants a folder under HOME, and runs started together need the undo
 # buffer in memory.
@@ -33,6 +33,10 @@ build/logic/lna_trim.v: rtl/lna_trim.sv scripts/synth_trim.tcl
 
 build/logic/lna_trim.spice: build/logic/lna_trim.v scripts/trim_spice.tcl
 	tclsh scripts/trim_spice.tcl $< $@
+
+# The clock of the trim and system benches is generated and committed.
+benches/trim_clock.inc: scripts/clock.tcl
+	tclsh $< $@
 
 # ONE CORNER
 # CORNER picks the locked corner of that process (ss goes to ss_cold below 27 C),

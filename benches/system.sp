@@ -19,7 +19,7 @@ ven en_s 0 pwl(0 0 50n 0 50.5n {vdd})
 ren en_s en 50
 vrst rst_s 0 pwl(0 0 30n 0 31n {vddd})
 rrst rst_s rst_n 50
-vclk clk_s 0 pulse(0 {vddd} 0 1n 1n 49n 100n)
+.include trim_clock.inc
 rclk clk_s trim_clk 50
 vstart start_s 0 pwl(0 0 402n 0 403n {vddd} 602n {vddd} 603n 0)
 rstart start_s trim_start 50
@@ -32,9 +32,9 @@ xdut vdd vddd 0 rfin rfout en iref trim_clk trim_start rst_n code_load ci ci ci 
 
 .save v(vddd) v(src) v(rfout) v(trim_done) v(trim_fail) v(code0) v(code1) v(code2) v(code3) v(code4)
 
-* The logic idles between clock edges, so the step may grow to 20 ns until the tone
-* starts, and devices whose bias has not moved are not evaluated again.
-.option bypass=1
+* Device bypass let flops change state between clock edges. At the default
+* tolerance the tone read 0.8 dB under the ac bench at tt, so it is tightened here.
+.option bypass=0 reltol=1e-4
 
 .control
 tran 1n 3.8u 3.45u 20n

@@ -16,7 +16,7 @@ ven en_s 0 pwl(0 0 50n 0 50.5n {vdd})
 ren en_s en 50
 vrst rst_s 0 pwl(0 0 30n 0 31n {vddd})
 rrst rst_s rst_n 50
-vclk clk_s 0 pulse(0 {vddd} 0 1n 1n 49n 100n)
+.include trim_clock.inc
 rclk clk_s trim_clk 50
 vstart start_s 0 pwl(0 0 402n 0 403n {vddd} 602n {vddd} 603n 0)
 rstart start_s trim_start 50
@@ -28,18 +28,17 @@ xdut vdd vddd 0 rfin rfout en iref trim_clk trim_start rst_n code_load ci ci ci 
 + code0 code1 code2 code3 code4 trim_done trim_fail lna_top
 
 .save v(trim_start) v(trim_done) v(trim_fail) v(code0) v(code1) v(code2) v(code3) v(code4)
-.save v(vdd) v(xdut.latch) v(xdut.xcomp.replica) v(xdut.xcomp.reference) @r.xdut.xdegen.rloss[i]
+.save v(vdd) v(xdut.latch) v(xdut.xcomp.replica_top) v(xdut.sns) v(xdut.xcomp.reference_top) v(iref) @r.xdut.xdegen.rloss[i]
 
-* The logic idles between clock edges, so the step may grow to 20 ns there, and
-* devices whose bias has not moved are not evaluated again.
-.option bypass=1
+* Device bypass let flops change state between clock edges.
+.option bypass=0
 
 .control
 tran 1n 3.75u 0 20n
 let core = @r.xdut.xdegen.rloss[i]
 let latch = v(xdut.latch)
-let drop_replica = v(vdd) - v(xdut.xcomp.replica)
-let drop_reference = v(vdd) - v(xdut.xcomp.reference)
+let drop_replica = v(xdut.xcomp.replica_top) - v(xdut.sns)
+let drop_reference = v(xdut.xcomp.reference_top) - v(iref)
 let trim_start = v(trim_start)
 let trim_done = v(trim_done)
 let trim_fail = v(trim_fail)

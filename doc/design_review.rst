@@ -1,12 +1,12 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had only the
-specification and the plan, and each finding below was worked through by hand
-against the plan and the kit's model files. The plan carries every fix. The
-table gives each failing case, how serious it is, what we changed, and the bench
-or test that keeps it covered. Benches are the decks under ``benches/`` run by
-``signoff run signoff/lna.toml``; logic tests are ``tests/logic``.
+The plan was reviewed before any design work, from the specification and the
+plan alone, by working concrete cases through it and recomputing its budgets.
+The plan carries every fix. The table gives each failing case, how serious it
+is, what we changed, and the bench or test that keeps it covered. Benches are
+the decks under ``benches/`` run by ``signoff run signoff/lna.toml``, and logic
+tests are under ``tests/logic``.
 
 Plan review
 -----------
@@ -108,3 +108,49 @@ Plan review
        gave two release windows.
      - The bound and one release window (60 to 150 ns after READY) are corrected.
      - ``ac`` and ``wakeup`` benches
+
+Second review
+-------------
+
+A second reading of the plan and the specification, without simulation, gave
+three more cases. We ran the shortest bench that shows each one, and all three
+held for the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 40 26 18
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR12
+     - serious
+     - CODE was an output only. A code found on the tester was lost at the next
+       reset or supply cycle, when RST_N set 16, and a receiver has neither the
+       100 uA nor the clock to search again. At a true code of 24 the core
+       then runs about 11 % low.
+     - CODE_IN[4:0] and CODE_LOAD load a stored code through the flops'
+       asynchronous set and clear, with no clock, and CODE_LOAD wins over
+       RST_N.
+     - ``restore`` bench (power-up, reset, load, wake) at every corner, rows
+       restore and restore_code
+   * - DR13
+     - serious
+     - The trim bench searched again at each corner's own temperature and
+       supply, which hides the reference's drift after trim. With the first
+       reference a code found at 27 C and 1.8 V left the core 5.5 % low at
+       ss_hot.
+     - The reference's resistors were reworked, and the code found at 27 C
+       and 1.8 V is held at each corner.
+     - ``drift`` bench at every corner, row trim_drift
+   * - DR14
+     - serious
+     - With 30 pF on IREF behind the 4.8 kohm of Rs2 (144 ns) and a 200 ns
+       settle, the pin was still low at the first comparison. Bit 4 was kept
+       wrongly and the search ended at code 24, 10 % high, with TRIM_FAIL low.
+     - IREF is specified for at most 30 pF. The sense switches close at the
+       start, and the first comparison comes 16 clocks (1.6 us, eleven time
+       constants) later.
+     - ``trim`` and ``system`` benches, both with 30 pF on IREF

@@ -15,6 +15,37 @@ proc read_text {path} {
   return $text
 }
 
+# JUNCTION AREAS
+# The kit's cell netlists give their transistors no drain or source area, and ngspice then
+# leaves out the junction capacitance. Without it the flops' inner nodes are far too light:
+# on transistors the counter then toggled on falling clock edges and lost its carry. Each
+# side gets W x 0.29 um, the kit's own estimate for a single-finger device, until the
+# cells are extracted.
+proc spice_number {text} {
+  set scales {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
+  if {![regexp -nocase {^([-+]?[0-9]*\.?[0-9]+(?:e[-+]?[0-9]+)?)(t|g|meg|k|m|u|n|p|f)?$} $text -> mantissa suffix]} {
+    return ""
+  }
+  set value [expr {double($mantissa)}]
+  if {$suffix ne ""} {
+    set value [expr {$value * [dict get $scales [string tolower $suffix]]}]
+  }
+  return $value
+}
+
+proc with_junctions {line cell} {
+  if {[regexp -nocase {\m(ad|as|pd|ps)=} $line]} {
+    return $line
+  }
+  if {![regexp -nocase {\mw=(\S+)} $line -> text] || [set width [spice_number $text]] eq "" || $width <= 0} {
+    die "cell $cell: no width on '$line'"
+  }
+  # Widths are in the kit's micrometre units, as W and L are.
+  set area [expr {$width * 0.29}]
+  set perimeter [expr {2.0 * ($width + 0.29)}]
+  return [format "%s ad=%.6g as=%.6g pd=%.6g ps=%.6g" $line $area $area $perimeter $perimeter]
+}
+
 # CELL LIBRARY
 # Every cell's pin order comes from its subcircuit line. A pin that reaches a MOSFET gate
 # is an input and must be connected. Any other pin is an output and may be left open.
@@ -33,8 +64,11 @@ proc read_cells {path} {
         if {[string first = $word] >= 0} break
         lappend pins $word
       }
-      dict set cells $cell [dict create pins $pins inputs {} transistors 0]
+      dict set cells $cell [dict create pins $pins inputs {} transistors 0 lines [list $line]]
     } elseif {$keyword eq ".ends"} {
+      if {$cell ne ""} {
+        dict with cells $cell {lappend lines $line}
+      }
       set cell ""
     } elseif {$cell ne "" && [string match -nocase x* $keyword]} {
       set nodes {}
@@ -44,11 +78,15 @@ proc read_cells {path} {
       }
       set model [lindex $nodes end]
       if {[llength $nodes] == 5 && [string match -nocase *fet* $model]} {
+        set line [with_junctions $line $cell]
         dict with cells $cell {
           incr transistors
           lappend inputs [lindex $nodes 1]
         }
       }
+      dict with cells $cell {lappend lines $line}
+    } elseif {$cell ne "" && [string trim $line] ne ""} {
+      dict with cells $cell {lappend lines $line}
     }
   }
   if {[dict size $cells] == 0} {
@@ -334,6 +372,7 @@ foreach port $port_order {
 
 # Instances
 set body {}
+set used [dict create]
 set transistors 0
 foreach entry $instances {
   lassign $entry cell instance connections line
@@ -369,6 +408,7 @@ foreach entry $instances {
     }
   }
   lappend words $cell
+  dict set used $cell 1
   lappend body [join $words]
   incr transistors [dict get $cells $cell transistors]
 }
@@ -379,6 +419,10 @@ append text "* [llength $instances] cells, $transistors transistors\n"
 append text [join $header] \n
 append text [join $body \n] \n
 append text ".ends [spice_name $module_name]\n"
+append text "\n* Cells used above, from [file tail $cells_path], with junction areas added\n"
+foreach cell [lsort [dict keys $used]] {
+  append text [join [dict get $cells $cell lines] \n] \n
+}
 if {[catch {open $output w} channel]} {
   die "cannot write $output"
 }

@@ -61,21 +61,21 @@ C {lab_pin.sym} 20 410 0 1 {name=l22 lab=E2}
 C {lab_pin.sym} -20 440 0 0 {name=l23 lab=VSS}
 C {lab_pin.sym} 20 470 0 1 {name=l24 lab=VSS}
 T {eight units, so 54 mV of delta-Vbe at 27 C} 60 420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 560 0 0 {name=R1A W=1 L=620 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 560 0 0 {name=R1A W=1 L=682 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 530 0 1 {name=l25 lab=VA}
 C {lab_pin.sym} 0 590 0 1 {name=l26 lab=VSS}
 C {lab_pin.sym} -20 560 0 0 {name=l27 lab=VSS}
-T {Vbe / R1, 150 kohm} 40 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 680 0 0 {name=R1B W=1 L=607 model=res_high_po spiceprefix=X mult=1}
+T {Vbe / R1, 220 kohm} 40 540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 680 0 0 {name=R1B W=1 L=668 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 650 0 1 {name=l28 lab=VB}
 C {lab_pin.sym} 0 710 0 1 {name=l29 lab=VSS}
 C {lab_pin.sym} -20 680 0 0 {name=l30 lab=VSS}
 T {2 % short of R1A: with the diodes off VB sits below VA, so the loop always climbs} 40 660 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 800 0 0 {name=R0 W=1 L=32 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 800 0 0 {name=R0 W=1 L=35 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 770 0 1 {name=l31 lab=VB}
 C {lab_pin.sym} 0 830 0 1 {name=l32 lab=E2}
 C {lab_pin.sym} -20 800 0 0 {name=l33 lab=VSS}
-T {R1 / R0 near 9.8 cancels the Vbe slope} 40 780 0 0 0.2 0.2 {}
+T {R1 / R0 is 18: the held core current then stays within 4 % from -40 to 85 C} 40 780 0 0 0.2 0.2 {}
 T {AMPLIFIER} 800 -420 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 -300 0 0 {name=MNA L=1 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -122,7 +122,7 @@ C {lab_pin.sym} 820 210 0 1 {name=l52 lab=VSS}
 C {lab_pin.sym} 820 180 0 1 {name=l53 lab=VSS}
 T {tail from the output mirror, 4 uA} 860 160 0 0 0.2 0.2 {}
 T {OUTPUT MIRROR} 1600 -420 0 0 0.4 0.4 {}
-C {sky130_fd_pr/res_high_po.sym} 1600 -300 0 0 {name=RC W=1 L=55 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1600 -300 0 0 {name=RC W=1 L=60 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1600 -330 0 1 {name=l54 lab=TOP}
 C {lab_pin.sym} 1600 -270 0 1 {name=l55 lab=G}
 C {lab_pin.sym} 1580 -300 0 0 {name=l56 lab=VSS}

@@ -48,6 +48,15 @@ test kit-pin-order {kit cells keep the pin order of the kit netlist} -body {
   list $status [lrange [split $text \n] 2 5]
 } -result {0 {{.subckt kit VDDD VSS CLK RST_N D Q ONE} {X_1_ CLK D RST_N VSS VSS VDDD VDDD Q sky130_fd_sc_hd__dfrtp_1} {X_2_ VSS VSS VDDD VDDD ONE _2__LO sky130_fd_sc_hd__conb_1} {.ends kit}}}
 
+test junction-areas {each cell transistor gets W x 0.29 um a side, and only used cells are written} -body {
+  lassign [with_test_cells known] status message text
+  set lines [split $text \n]
+  list $status \
+      [lsearch -inline -glob $lines "X0 VGND A Y VNB *"] \
+      [lsearch -inline -glob $lines "X4 VPWR a_2# Q VPB *"] \
+      [llength [lsearch -all -glob $lines ".subckt test_*"]]
+} -result {0 {X0 VGND A Y VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u ad=0.1885 as=0.1885 pd=1.88 ps=1.88} {X4 VPWR a_2# Q VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u ad=0.29 as=0.29 pd=2.58 ps=2.58} 3}
+
 # INPUTS THAT MUST FAIL
 test unknown-cell {a cell missing from the library fails} -body {
   lassign [with_test_cells unknown_cell] status message text
@@ -83,6 +92,11 @@ test constant-pin {a constant on a pin fails} -body {
   lassign [with_test_cells constant] status message text
   list $status $message $text
 } -result {1 {trim_spice: line 4: constant '1'h1' on a pin, map constants to tie cells in synthesis} {}}
+
+test no-width {a cell transistor without a width fails} -body {
+  lassign [write_netlist known -cells [file join $cases no_width.spice]] status message text
+  list $status $message $text
+} -result {1 {trim_spice: cell test_inv: no width on 'X0 VGND A Y VNB sky130_fd_pr__nfet_01v8 l=150000u'} {}}
 
 test missing-input {a netlist that does not exist fails} -body {
   lassign [with_test_cells nofile] status message text

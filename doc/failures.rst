@@ -1,0 +1,78 @@
+Design failures
+===============
+
+Each note gives a failure met while building the first cut, its cause and the
+fix. Figures are from the schematic at the corner named.
+
+Leakage in power-down
+---------------------
+
+The gates of lna_comp, lna_dac and lna_wake first used pfet_01v8 at
+L = 0.15 um. At ff_hot that device leaks about 80 nA per micron of width, which
+used up most of the 2 uA power-down budget. Every PMOS in those gates now has
+L = 0.25 um.
+
+Sense switches and the IREF pin
+-------------------------------
+
+With the series switches of Rs1 and Rs2 at the pin end, their gate drive was
+the supply less the pin voltage, and the switches saturated. The switches now
+sit at the VDD end, so each gate sees the whole supply, and Rs1's switch is
+twice as wide as Rs2's so that both carry the same Vds.
+
+A 30 pF capacitance on IREF (pad, probe and cable) behind the 4.8 kohm of Rs2
+gives 144 ns. With the sense switch closed only at the start of the search,
+the pin was still low at the first comparison and bit 4 was kept. The switches
+now close at the start edge and the search waits 16 clocks (1.6 us, more than
+ten time constants) before its first comparison. The trim and system benches
+carry the 30 pF on the pin.
+
+Stored code after reset
+-----------------------
+
+CODE was an output only, so a code found on the tester was lost at the next
+reset or supply cycle. CODE_IN[4:0] and CODE_LOAD now reach the code flops
+through their asynchronous set and clear pins, without TRIM_CLK. The first
+version let reset win over CODE_LOAD, so a receiver holding CODE_LOAD through
+power-up still got 16. CODE_LOAD now wins. The set and clear terms are kept
+apart in synthesis (load AND data OR reset), because the merged logic that
+Yosys built first glitched a set pin as CODE_LOAD fell.
+
+Reference drift and centring
+----------------------------
+
+With the first values of R1 and R0 in lna_ref, a code found at 27 C and 1.8 V
+left the core 5.5 % low at ss_hot, beyond the 5 % limit before any trim error.
+R1 and R0 were reworked to R1 / R0 of 18, which brought the held current to
+-3.7 % at ss_cold and +2.2 % at ff_hot.
+
+The reference was then about 9 % high, so the DC code for 100 uA sat at 10 at
+tt and at 2 at ff_hot, with too little range left for mismatch. R1A, R1B, R0
+and RC were all made 10 % longer, which keeps the temperature slope and the
+cascode drop. The DC code at 27 C and 1.8 V is now 15 at tt, 7 at ff_hot and 23
+at both ss corners, and the held current is -3.7 % at ss_cold, +0.7 % at ss_hot
+and +2.3 % at ff_hot (``drift`` bench).
+
+Trim logic on transistors
+-------------------------
+
+The first trim runs on transistors ended with 6 or 1 compare periods instead
+of 5, or never started. The counter lost its carry from 15 to 16, or toggled
+on a falling clock edge, and the result changed with the stop time of the run.
+Two causes were found:
+
+- The kit's SPICE netlists of the standard cells give no drain and source
+  areas, so ngspice left out every junction capacitance and the flops' inner
+  nodes were far too light. The netlist writer now adds W x 0.29 um per side,
+  the estimate that the kit's own device symbols use.
+- ngspice took steps of 0.2 to 0.5 ns across a clock edge, and within one
+  step the slave latches of several flops flipped with their clock still low.
+  The result then hung on the step sequence: a tighter tolerance, device
+  bypass on or off, or another stop time each gave another outcome. The trim
+  and system benches now take TRIM_CLK from a PWL source whose edges are cut
+  into 100 ps pieces (scripts/clock.tcl). Each piece is a breakpoint, so the
+  flops switch on steps of a few picoseconds, and the search then came out the
+  same at two stop times. Device bypass is off in both benches.
+
+The finer steps cost time. A trim run now takes about 3.5 minutes on one
+thread, against the target of one minute. This is listed as pending.

@@ -1,0 +1,97 @@
+# lawake-lna
+
+lawake-lna is a trimmed 900 MHz low-noise amplifier hard macro on SKY130 for a
+duty-cycled sub-GHz receiver. It is an inductively degenerated cascode stage on
+nfet_01v8 at 2.0 mA, with a MIM capacitor across the input device's gate and
+source so that the 50 ohm match and a low noise figure are reached together at
+that current. A bandgap-type reference, a 5-bit current DAC and a 1:10 replica
+mirror set the bias, a successive-approximation search against the tester's
+100 uA trims it to 2.0 mA, and a one-shot shorts the bias resistor while the
+macro wakes, so that the gain is final within 300 ns of EN.
+
+This is a first cut. Every block is drawn as transistors and meets its rows at
+the typical corner, but nothing is laid out yet, and the model, the logic flow
+and the datasheet are still to come. What is not met or not built is listed in
+`signoff/pending`.
+
+## Block diagram
+
+```
+ 50 ohm -- Lg (Q 30, off chip) -- RFIN -- lna_feed --+-- lna_core: M1 / M2 cascode -- RFOUT -- lna_tank -- VDD
+                                          (Cc, Rb)    |   Cex g-s, Ls to VSS (lna_degen)      +-- 50 fF mixer
+                                                      |
+ lna_ref -- IU --> lna_dac (CODE, HALF, BOOST) --> Mr replica (1:10), Ms sense copy --+
+ lna_casc -- VCAS                                                                     |
+ lna_wake (EN, READY) --> fast-start switch, boost                                   |
+                                      IREF -- Rs2 --+-- lna_comp <-- Rs1 -- Ms ------+
+                                                    +--> CMP --> lna_trim --> CODE[4:0], TRIM_DONE, TRIM_FAIL
+```
+
+| cell | view | contents |
+|---|---|---|
+| lna_core | xschem | M1 and M2, Cex, the mirror Mr and Ms with their source resistors, boost units, fast-start switch |
+| lna_feed | xschem | Cc 12 pF, Rb 10 kohm, power-down pull-downs |
+| lna_casc | xschem | cascode gate bias with its bypass |
+| lna_degen, lna_tank | xschem | Ls, and the load tank with its de-Q resistor, as coil models with their loss |
+| lna_ref | xschem | Vbe and delta-Vbe current with one amplifier, start-up and READY |
+| lna_dac | xschem | 5-bit PMOS DAC, 0.75 to 1.25 of nominal, half-LSB cell, x4 boost |
+| lna_comp | xschem | clocked latch comparator, Rs1 and Rs2 and their switches |
+| lna_wake | xschem | enable buffers and the one-shot |
+| lna_trim | SystemVerilog | SAR search, synthesised to sky130_fd_sc_hd cells for the transistor benches |
+| lna_top | SPICE | the blocks above, with estimated wire loads |
+
+## Ports
+
+| pin | direction | function |
+|---|---|---|
+| VDD, VDDD, VSS | supply | analog and logic supplies, 1.62 to 1.98 V |
+| RFIN | input | RF, after the off-chip gate coil |
+| RFOUT | output | mixer node, 50 fF |
+| EN | input | 1 is on, 0 is power-down |
+| IREF | input | tester reference, 100 uA drawn from the pin during a search, at most 30 pF |
+| TRIM_CLK | input | 10 MHz tester clock |
+| TRIM_START | input | rising edge starts a search while EN is high |
+| RST_N | input | logic reset, sets CODE to 16 unless CODE_LOAD is high |
+| CODE_IN[4:0], CODE_LOAD | input | a stored code, loaded while CODE_LOAD is high, with no clock |
+| CODE[4:0] | output | trim code |
+| TRIM_DONE, TRIM_FAIL | output | search ended normally, or was refused, aborted or ran to 0 or 31 |
+
+## Results
+
+All figures are from the schematic (xschem netlists with junction areas and
+estimated wire loads), not from an extracted layout or the model. Each comes from
+`signoff sim signoff/lna.toml BENCH --corner CORNER` on 2026-12-24 at the state
+of this commit, and the row's limit is the specification's.
+
+| row | limit | tt | ss_cold | ss_hot | ff_hot | bench |
+|---|---|---|---|---|---|---|
+| gain, 800 to 1000 MHz | at least 18 dB | 24.82 | 24.36 | 23.46 | 24.83 | ac |
+| NF, 800 to 1000 MHz | at most 4.0 dB | 2.21 | 1.76 | 2.83 | 2.55 | noise |
+| S11, 800 to 1000 MHz | at most -8 dB | -11.05 | -11.08 | -11.23 | -10.10 | ac |
+| S11 at 900 MHz (stretch) | at most -10 dB | -21.94 | -17.45 | -21.00 | -31.34 | ac |
+| wake to 1 dB | at most 300 ns | 137.8 | 178.9 | 193.3 | 115.6 | wakeup |
+| lowest Re(Zin), 1 MHz to 30 GHz | at least 0 ohm | 10.38 | 10.29 | 10.54 | 10.44 | stability |
+| reference phase margin | at least 45 deg | 81.7 | 79.8 | 82.9 | 83.8 | refloop |
+| reference start-up to 5 % | at most 300 ns | 28.5 | 43.1 | 77.3 | 51.8 | startup |
+| supply power | at most 9 mW | 4.11 | | | | power |
+| power-down current | at most 2 uA | | | | 0.16 | powerdown |
+| core current on the code held from 27 C | 1.9 to 2.1 mA | 1.995 | 1.932 | 2.022 | 2.054 | drift |
+| core current after a stored code is loaded | 1.9 to 2.1 mA | 1.994 | 1.979 | 1.990 | 2.016 | restore |
+
+The trim and system rows are given in `signoff/pending` with their figures.
+
+## Building and testing
+
+The project needs ngspice, xschem, Yosys, Icarus Verilog, Tcl with tcllib, the
+SKY130 PDK under PDK_ROOT, and `signoff`, the sign-off command installed on the
+machine. `signoff` judges every row. Only a run whose last line is SIGNOFF PASS is
+signed off, and a SIGNOFF OPEN run has items still listed in `signoff/pending`.
+
+| command | what it does |
+|---|---|
+| `make build` | netlists from xschem, logic synthesis with Yosys, and its SPICE on the kit's cells |
+| `make sim CORNER=ss VDD=1.62 TEMP=-40` | ac, noise and wakeup benches at one corner |
+| `make trim IREF=100u` | DC sweep of the DAC, then the search on transistors, printing the code |
+| `make test` | the test command: builds, runs the tcltest and Icarus tests, then `signoff run` on every configuration in `signoff/` |
+
+CI runs `.ci/run`, which installs what it uses and calls `make test`.
