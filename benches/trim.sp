@@ -30,8 +30,9 @@ xdut vdd vddd 0 rfin rfout en iref trim_clk trim_start rst_n code_load ci ci ci 
 .save v(trim_start) v(trim_done) v(trim_fail) v(code0) v(code1) v(code2) v(code3) v(code4)
 .save v(vdd) v(xdut.latch) v(xdut.xcomp.replica_top) v(xdut.sns) v(xdut.xcomp.reference_top) v(iref) @r.xdut.xdegen.rloss[i]
 
-* Device bypass let flops change state between clock edges.
-.option bypass=0
+* Device bypass let flops change state between clock edges, and the default
+* truncation-error tolerance let the comparator latch resolve in 0.3 ns steps.
+.option bypass=0 trtol=1
 
 .control
 tran 1n 3.75u 0 20n

@@ -76,3 +76,16 @@ Two causes were found:
 
 The finer steps cost time. A trim run now takes about 3.5 minutes on one
 thread, against the target of one minute. This is listed as pending.
+
+Comparator decisions at the slow corner
+---------------------------------------
+
+At ss_cold, three of ten mismatch samples ended 10 % low. In each search one
+decision had cleared a bit with the replica drop 7 to 12 % below the
+reference drop, and the other decisions were right. The comparator latch
+fires about 3.5 ns after the TRIM_CLK edge at that corner, past the 100 ps
+clock pieces, and ngspice crossed the whole regeneration in four steps of
+about 0.3 ns, so the latch settled on the wrong side. The trim bench now runs
+with trtol = 1, which gave 40 steps through the decision and the right bit
+(sample 5, ss_cold). The system bench already runs at reltol = 1e-4, which
+tightens the same truncation-error test tenfold.
