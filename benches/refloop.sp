@@ -11,12 +11,12 @@ ren en_s en 1k
 * VB held at AC ground by 1 F, which leaves the DC point alone. With the same
 * 1 A injected into both, T = Zb / Za - 1.
 xa vdd 0 en iu_a icas_a ready_a lna_ref
-xpa iu_a iu_a vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 mult=1 m=1
+xpa iu_a iu_a vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 mult=1 m=1
 xca vdd 0 icas_a en vcas_a lna_casc
 iinj_a 0 xa.vg dc 0 ac 1
 
 xb vdd 0 en iu_b icas_b ready_b lna_ref
-xpb iu_b iu_b vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 mult=1 m=1
+xpb iu_b iu_b vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 mult=1 m=1
 xcb vdd 0 icas_b en vcas_b lna_casc
 iinj_b 0 xb.vg dc 0 ac 1
 cva xb.va 0 1

@@ -15,7 +15,7 @@ xref vdd 0 en iu icas ready lna_ref
 
 * the DAC's PMOS diode on IU, and the cascode bias with its bypass on ICAS
 viu vdd iu_s 0
-xpd iu iu iu_s iu_s sky130_fd_pr__pfet_01v8 L=1 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 mult=1 m=1
+xpd iu iu iu_s iu_s sky130_fd_pr__pfet_01v8 L=1 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 mult=1 m=1
 xcasc vdd 0 icas en vcas lna_casc
 cg vcas 0 0.6p
 cready ready 0 10f

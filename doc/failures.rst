@@ -89,3 +89,22 @@ about 0.3 ns, so the latch settled on the wrong side. The trim bench now runs
 with trtol = 1, which gave 40 steps through the decision and the right bit
 (sample 5, ss_cold). The system bench already runs at reltol = 1e-4, which
 tightens the same truncation-error test tenfold.
+
+Reference mismatch and the trim range
+-------------------------------------
+
+With the first sizes in lna_ref (amplifier pair W 4 L 1, its load W 1 L 1,
+mirrors W 4 L 1), the reference current spread by about 9 % (one sigma, DC
+operating points of 24 mismatch seeds at tt and code 16). At ss_cold the code
+for 100 uA already sits near 24, so three of the first ten samples there ran
+to code 31 and ended with TRIM_FAIL. The amplifier's input offset dominated:
+about 5 mV sigma, and each millivolt moves the current by about 1 %.
+
+The pair is now W 16 L 4 and its load W 4 L 4, the PMOS mirrors W 8 L 4 and
+the NMOS mirror units W 8 L 4, with the DAC's diode four times larger at the
+same current density. A DC run of the same seeds on nearly these sizes (the
+load W 2 L 8, the NMOS mirror with two units) gave about 2.7 %.
+Two earlier tries that gave the load less current density than the mirror
+left the amplifier's output at its rail at ss_cold. The larger gates slow
+the loop: READY now comes 80 to 134 ns after EN over the corners, against 60
+ns in the plan, and the wake row is met with the worst at 244 ns (ss_hot).

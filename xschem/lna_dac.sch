@@ -17,7 +17,7 @@ C {ipin.sym} -400 320 0 0 {name=p9 lab=HALF}
 C {ipin.sym} -400 360 0 0 {name=p10 lab=BOOST}
 C {ipin.sym} -400 400 0 0 {name=p11 lab=EN}
 C {iopin.sym} -400 440 0 0 {name=p12 lab=IOUT}
-C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MD L=1 W=0.5 nf=1 mult=10
+C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MD L=1 W=0.5 nf=1 mult=40
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -25,8 +25,8 @@ C {lab_pin.sym} 20 30 0 1 {name=l1 lab=ndiode}
 C {lab_pin.sym} 20 -30 0 1 {name=l2 lab=VDD}
 C {lab_pin.sym} -20 0 0 0 {name=l3 lab=IU}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VDD}
-T {diode, 16 uA from the reference} 60 -20 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 150 0 0 {name=MDS L=0.18 W=2 nf=1 mult=5
+T {diode, 64 uA from the reference: 20 um2 against the 64 um2 of the cells at code 16} 60 -20 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 150 0 0 {name=MDS L=0.18 W=2 nf=1 mult=20
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}

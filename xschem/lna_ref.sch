@@ -11,7 +11,7 @@ C {iopin.sym} -400 -260 0 0 {name=p4 lab=IU}
 C {iopin.sym} -400 -230 0 0 {name=p5 lab=ICAS}
 C {opin.sym} -400 -200 0 0 {name=p6 lab=READY}
 T {CORE} 0 -420 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -300 0 0 {name=MPA L=1 W=4 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -300 0 0 {name=MPA L=4 W=8 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -19,8 +19,8 @@ C {lab_pin.sym} 20 -270 0 1 {name=l1 lab=VA}
 C {lab_pin.sym} -20 -300 0 0 {name=l2 lab=VG}
 C {lab_pin.sym} 20 -330 0 1 {name=l3 lab=VDD}
 C {lab_pin.sym} 20 -300 0 1 {name=l4 lab=VDD}
-T {lvt: Vsg 0.9 V at ss and -40 C leaves the amplifier output room above its tail} 60 -320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -180 0 0 {name=MPB L=1 W=4 nf=1 mult=1
+T {lvt, 32 um2 at W/L 2: 1 % branch sigma, and VG stays 0.39 V above TAIL at ss and -40 C} 60 -320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -180 0 0 {name=MPB L=4 W=8 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -29,7 +29,7 @@ C {lab_pin.sym} -20 -180 0 0 {name=l6 lab=VG}
 C {lab_pin.sym} 20 -210 0 1 {name=l7 lab=VDD}
 C {lab_pin.sym} 20 -180 0 1 {name=l8 lab=VDD}
 T {8 uA a branch, as MPA} 60 -200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -60 0 0 {name=MPO L=1 W=4 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -60 0 0 {name=MPO L=4 W=8 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -37,7 +37,7 @@ C {lab_pin.sym} 20 -30 0 1 {name=l9 lab=TOP}
 C {lab_pin.sym} -20 -60 0 0 {name=l10 lab=VG}
 C {lab_pin.sym} 20 -90 0 1 {name=l11 lab=VDD}
 C {lab_pin.sym} 20 -60 0 1 {name=l12 lab=VDD}
-T {copy into the NMOS mirror} 60 -80 0 0 0.2 0.2 {}
+T {copy into the NMOS mirror, sized as MPA} 60 -80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 60 0 0 {name=MPEN L=0.15 W=0.84 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -47,10 +47,10 @@ C {lab_pin.sym} -20 60 0 0 {name=l14 lab=EN}
 C {lab_pin.sym} 20 30 0 1 {name=l15 lab=VDD}
 C {lab_pin.sym} 20 60 0 1 {name=l16 lab=VDD}
 T {gate line to VDD at EN low} 60 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 180 0 0 {name=CVG model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 180 0 0 {name=CVG model=cap_mim_m3_1 W=10 L=20 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 150 0 1 {name=l17 lab=VG}
 C {lab_pin.sym} 0 210 0 1 {name=l18 lab=VDD}
-T {0.2 pF on the dominant node: 72 deg or more at every corner} 40 160 0 0 0.2 0.2 {}
+T {0.4 pF on the dominant node with the mirror gates: 54 deg or more at every corner} 40 160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pnp_05v5.sym} 0 320 0 0 {name=QA model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
 C {lab_pin.sym} 20 290 0 1 {name=l19 lab=VA}
 C {lab_pin.sym} -20 320 0 0 {name=l20 lab=VSS}
@@ -77,7 +77,7 @@ C {lab_pin.sym} 0 830 0 1 {name=l32 lab=E2}
 C {lab_pin.sym} -20 800 0 0 {name=l33 lab=VSS}
 T {R1 / R0 is 18: the held core current then stays within 4 % from -40 to 85 C} 40 780 0 0 0.2 0.2 {}
 T {AMPLIFIER} 800 -420 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 -300 0 0 {name=MNA L=1 W=4 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 -300 0 0 {name=MNA L=4 W=16 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -85,8 +85,8 @@ C {lab_pin.sym} 820 -330 0 1 {name=l34 lab=LD}
 C {lab_pin.sym} 780 -300 0 0 {name=l35 lab=VB}
 C {lab_pin.sym} 820 -270 0 1 {name=l36 lab=TAIL}
 C {lab_pin.sym} 820 -300 0 1 {name=l37 lab=VSS}
-T {lvt pair: Vbe is 0.83 V at -40 C, too low for nfet_01v8 at 1.62 V} 860 -320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 -180 0 0 {name=MNB L=1 W=4 nf=1 mult=1
+T {lvt pair, 64 um2 for 0.7 mV sigma: Vbe is 0.83 V at -40 C, too low for nfet_01v8 at 1.62 V} 860 -320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 -180 0 0 {name=MNB L=4 W=16 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -95,7 +95,7 @@ C {lab_pin.sym} 780 -180 0 0 {name=l39 lab=VA}
 C {lab_pin.sym} 820 -150 0 1 {name=l40 lab=TAIL}
 C {lab_pin.sym} 820 -180 0 1 {name=l41 lab=VSS}
 T {VA on the output side} 860 -200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -60 0 0 {name=MPL1 L=1 W=1 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -60 0 0 {name=MPL1 L=4 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -103,8 +103,8 @@ C {lab_pin.sym} 820 -30 0 1 {name=l42 lab=LD}
 C {lab_pin.sym} 780 -60 0 0 {name=l43 lab=LD}
 C {lab_pin.sym} 820 -90 0 1 {name=l44 lab=VDD}
 C {lab_pin.sym} 820 -60 0 1 {name=l45 lab=VDD}
-T {same density as MPA, so LD sits at VG and the offset stays under 1 mV} 860 -80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 60 0 0 {name=MPL2 L=1 W=1 nf=1 mult=1
+T {half the W/L of MPA at half its current, so LD sits at VG; 16 um2 adds 0.9 mV sigma at the input} 860 -80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 60 0 0 {name=MPL2 L=4 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -112,7 +112,7 @@ C {lab_pin.sym} 820 90 0 1 {name=l46 lab=VG}
 C {lab_pin.sym} 780 60 0 0 {name=l47 lab=LD}
 C {lab_pin.sym} 820 30 0 1 {name=l48 lab=VDD}
 C {lab_pin.sym} 820 60 0 1 {name=l49 lab=VDD}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 180 0 0 {name=MNT L=1 W=2 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 180 0 0 {name=MNT L=4 W=8 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -120,7 +120,7 @@ C {lab_pin.sym} 820 150 0 1 {name=l50 lab=TAIL}
 C {lab_pin.sym} 780 180 0 0 {name=l51 lab=G}
 C {lab_pin.sym} 820 210 0 1 {name=l52 lab=VSS}
 C {lab_pin.sym} 820 180 0 1 {name=l53 lab=VSS}
-T {tail from the output mirror, 4 uA} 860 160 0 0 0.2 0.2 {}
+T {tail from the output mirror, 8 uA for loop bandwidth} 860 160 0 0 0.2 0.2 {}
 T {OUTPUT MIRROR} 1600 -420 0 0 0.4 0.4 {}
 C {sky130_fd_pr/res_high_po.sym} 1600 -300 0 0 {name=RC W=1 L=60 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1600 -330 0 1 {name=l54 lab=TOP}
@@ -135,7 +135,7 @@ C {lab_pin.sym} 1620 -210 0 1 {name=l57 lab=G}
 C {lab_pin.sym} 1580 -180 0 0 {name=l58 lab=TOP}
 C {lab_pin.sym} 1620 -150 0 1 {name=l59 lab=M1}
 C {lab_pin.sym} 1620 -180 0 1 {name=l60 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 -60 0 0 {name=MNI L=1 W=4 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 -60 0 0 {name=MNI L=4 W=8 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -143,8 +143,8 @@ C {lab_pin.sym} 1620 -90 0 1 {name=l61 lab=M1}
 C {lab_pin.sym} 1580 -60 0 0 {name=l62 lab=G}
 C {lab_pin.sym} 1620 -30 0 1 {name=l63 lab=VSS}
 C {lab_pin.sym} 1620 -60 0 1 {name=l64 lab=VSS}
-T {lvt cascode mirror: IU can sit at 0.24 V at ss, -40 C and 1.62 V} 1660 -80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 60 0 0 {name=MNUC L=0.5 W=4 nf=1 mult=2
+T {lvt cascode mirror of 32 um2 units, 1.2 % sigma: IU can sit at 0.3 V at ss, -40 C and 1.62 V} 1660 -80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 60 0 0 {name=MNUC L=0.5 W=4 nf=1 mult=8
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -152,7 +152,7 @@ C {lab_pin.sym} 1620 30 0 1 {name=l65 lab=IU}
 C {lab_pin.sym} 1580 60 0 0 {name=l66 lab=TOP}
 C {lab_pin.sym} 1620 90 0 1 {name=l67 lab=MU}
 C {lab_pin.sym} 1620 60 0 1 {name=l68 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 180 0 0 {name=MNU L=1 W=4 nf=1 mult=2
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 180 0 0 {name=MNU L=4 W=8 nf=1 mult=8
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -160,7 +160,7 @@ C {lab_pin.sym} 1620 150 0 1 {name=l69 lab=MU}
 C {lab_pin.sym} 1580 180 0 0 {name=l70 lab=G}
 C {lab_pin.sym} 1620 210 0 1 {name=l71 lab=VSS}
 C {lab_pin.sym} 1620 180 0 1 {name=l72 lab=VSS}
-T {two units, 16 uA} 1660 160 0 0 0.2 0.2 {}
+T {eight units, 64 uA into the DAC diode} 1660 160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 300 0 0 {name=MNCC L=0.5 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -169,7 +169,7 @@ C {lab_pin.sym} 1620 270 0 1 {name=l73 lab=ICAS}
 C {lab_pin.sym} 1580 300 0 0 {name=l74 lab=TOP}
 C {lab_pin.sym} 1620 330 0 1 {name=l75 lab=MC}
 C {lab_pin.sym} 1620 300 0 1 {name=l76 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 420 0 0 {name=MNC L=1 W=4 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 420 0 0 {name=MNC L=4 W=8 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -197,7 +197,7 @@ C {lab_pin.sym} 2380 -300 0 0 {name=l86 lab=VSS}
 C {lab_pin.sym} 2420 -330 0 1 {name=l87 lab=VDD}
 C {lab_pin.sym} 2420 -300 0 1 {name=l88 lab=VDD}
 T {weak pull-up, well under a microampere} 2460 -320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2400 -180 0 0 {name=MS L=1 W=2 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2400 -180 0 0 {name=MS L=4 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -223,7 +223,7 @@ C {lab_pin.sym} 2420 -30 0 1 {name=l97 lab=SW}
 C {lab_pin.sym} 2380 -60 0 0 {name=l98 lab=R1}
 C {lab_pin.sym} 2420 -90 0 1 {name=l99 lab=VDD}
 C {lab_pin.sym} 2420 -60 0 1 {name=l100 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 60 0 0 {name=MPST L=1 W=32 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 60 0 0 {name=MPST L=2 W=8 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -231,7 +231,7 @@ C {lab_pin.sym} 2420 90 0 1 {name=l101 lab=VG}
 C {lab_pin.sym} 2380 60 0 0 {name=l102 lab=VG}
 C {lab_pin.sym} 2420 30 0 1 {name=l103 lab=SW}
 C {lab_pin.sym} 2420 60 0 1 {name=l104 lab=VDD}
-T {while S is high, MPST and RST hold VG near its final level, so the start has little overshoot} 2460 40 0 0 0.2 0.2 {}
+T {while S is high, MPST and RST hold VG near its final level, so the start has little overshoot; kept small, as its gate loads VG} 2460 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2400 180 0 0 {name=RST W=1 L=48 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2400 150 0 1 {name=l105 lab=VG}
 C {lab_pin.sym} 2400 210 0 1 {name=l106 lab=Q}
