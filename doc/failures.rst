@@ -88,7 +88,8 @@ clock pieces, and ngspice crossed the whole regeneration in four steps of
 about 0.3 ns, so the latch settled on the wrong side. The trim bench now runs
 with trtol = 1, which gave 40 steps through the decision and the right bit
 (sample 5, ss_cold). The system bench already runs at reltol = 1e-4, which
-tightens the same truncation-error test tenfold.
+tightens the same truncation-error test tenfold. With trtol = 1 a trim sample
+takes about 12 minutes of one thread, against 3.5 before; this stays pending.
 
 Reference mismatch and the trim range
 -------------------------------------
@@ -108,3 +109,8 @@ Two earlier tries that gave the load less current density than the mirror
 left the amplifier's output at its rail at ss_cold. The larger gates slow
 the loop: READY now comes 80 to 134 ns after EN over the corners, against 60
 ns in the plan, and the wake row is met with the worst at 244 ns (ss_hot).
+With these sizes the ten samples of the trim bench ended on codes 24 to 30 at
+ss_cold and 4 to 7 at ff_hot, all within the range, and the trimmed current
+stayed within 2.005 to 2.083 mA and 1.957 to 2.043 mA (signoff sim, trim bench,
+2026-12-25). Code 30 at ss_cold leaves one code of room; the next step is a
+flatter spread of the reference over the corners.

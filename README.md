@@ -9,8 +9,9 @@ mirror set the bias, a successive-approximation search against the tester's
 100 uA trims it to 2.0 mA, and a one-shot shorts the bias resistor while the
 macro wakes, so that the gain is final within 300 ns of EN.
 
-This is a first cut. Every block is drawn as transistors and meets its rows at
-the typical corner, but nothing is laid out yet, and the model, the logic flow
+This is a first cut. Every block is a transistor schematic, and every row run
+so far is met on the schematic at all four corners, but nothing is laid out
+yet, a trim run is far slower than its target, and the model, the logic flow
 and the datasheet are still to come. What is not met or not built is listed in
 `signoff/pending`.
 
@@ -59,26 +60,38 @@ and the datasheet are still to come. What is not met or not built is listed in
 ## Results
 
 All figures are from the schematic (xschem netlists with junction areas and
-estimated wire loads), not from an extracted layout or the model. Each comes from
-`signoff sim signoff/lna.toml BENCH --corner CORNER` on 2026-12-24 at the state
-of this commit, and the row's limit is the specification's.
+estimated wire loads), not from an extracted layout or the model. Each comes
+from `signoff sim signoff/lna.toml BENCH --corner CORNER` (with `--samples 10`
+for the trim rows) on 2026-12-25, at the sources of this commit, and each
+row's limit is the specification's. The CI run of `signoff run` makes them all
+again.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | bench |
 |---|---|---|---|---|---|---|
-| gain, 800 to 1000 MHz | at least 18 dB | 24.82 | 24.36 | 23.46 | 24.83 | ac |
-| NF, 800 to 1000 MHz | at most 4.0 dB | 2.21 | 1.76 | 2.83 | 2.55 | noise |
-| S11, 800 to 1000 MHz | at most -8 dB | -11.05 | -11.08 | -11.23 | -10.10 | ac |
-| S11 at 900 MHz (stretch) | at most -10 dB | -21.94 | -17.45 | -21.00 | -31.34 | ac |
-| wake to 1 dB | at most 300 ns | 137.8 | 178.9 | 193.3 | 115.6 | wakeup |
-| lowest Re(Zin), 1 MHz to 30 GHz | at least 0 ohm | 10.38 | 10.29 | 10.54 | 10.44 | stability |
-| reference phase margin | at least 45 deg | 81.7 | 79.8 | 82.9 | 83.8 | refloop |
-| reference start-up to 5 % | at most 300 ns | 28.5 | 43.1 | 77.3 | 51.8 | startup |
-| supply power | at most 9 mW | 4.11 | | | | power |
-| power-down current | at most 2 uA | | | | 0.16 | powerdown |
-| core current on the code held from 27 C | 1.9 to 2.1 mA | 1.995 | 1.932 | 2.022 | 2.054 | drift |
-| core current after a stored code is loaded | 1.9 to 2.1 mA | 1.994 | 1.979 | 1.990 | 2.016 | restore |
+| gain, 800 to 1000 MHz | at least 18 dB | 24.85 | 24.37 | 23.49 | 24.82 | ac |
+| NF, 800 to 1000 MHz | at most 4.0 dB | 2.20 | 1.76 | 2.83 | 2.56 | noise |
+| S11, 800 to 1000 MHz | at most -8 dB | -11.05 | -11.09 | -11.26 | -10.09 | ac |
+| S11 at 900 MHz (stretch) | at most -10 dB | -21.85 | -17.42 | -21.03 | -31.29 | ac |
+| wake to 1 dB | at most 300 ns | 172.2 | 197.8 | 244.4 | 142.2 | wakeup |
+| lowest Re(Zin), 1 MHz to 30 GHz | at least 0 ohm | 10.37 | 10.29 | 10.55 | 10.45 | stability |
+| reference phase margin | at least 45 deg | 59.2 | 54.2 | 62.9 | 63.6 | refloop |
+| reference start-up to 5 % | at most 300 ns | 135.2 | 149.4 | 190.5 | 132.4 | startup |
+| supply power | at most 9 mW | 4.24 | | | | power |
+| power-down current | at most 2 uA | | | | 0.14 | powerdown |
+| trimmed core current, 10 samples | 1.9 to 2.1 mA | 1.982 to 2.061 | 2.005 to 2.083 | 2.006 to 2.065 | 1.957 to 2.043 | trim |
+| trim code, 10 samples | (none) | 13 to 18 | 24 to 30 | 20 to 25 | 4 to 7 | trim |
+| lower sense drop, 10 samples | at least 400 mV | 483.1 | 536.6 | 567.8 | 422.8 | trim |
+| system gain at 900 MHz after the search | at least 18 dB | 27.04 | 27.44 | 26.72 | 26.10 | system |
+| core current on the code held from 27 C | 1.9 to 2.1 mA | 2.014 | 1.911 | 2.029 | 2.045 | drift |
+| core current after a stored code is loaded | 1.9 to 2.1 mA | 2.013 | 1.988 | 1.998 | 2.007 | restore |
 
-The trim and system rows are given in `signoff/pending` with their figures.
+At tt the trim figures are from nine of the ten samples: the tenth run was
+ended by the machine, out of memory with 28 runs at once, and was not run
+again. The system bench runs the search on the typical devices and a 900 MHz
+tone after it; its code was 15 at tt, 26 at ss_cold, 22 at ss_hot and 5 at
+ff_hot, and at tt that is the code that the DC sweep of the DAC gives for
+100 uA (15). The lowest sense drop is the lower of the two drops at the last
+comparison, over the ten samples.
 
 ## Building and testing
 
