@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before any design work, from the specification and the
 plan alone, by working concrete cases through it and recomputing its budgets.
 The plan carries every fix. The table gives each failing case, how serious it
-is, what we changed, and the bench or test that keeps it covered. Benches are
+is, what was changed, and the bench or test that keeps it covered. Benches are
 the decks under ``benches/`` run by ``signoff run signoff/lna.toml``, and logic
 tests are under ``tests/logic``.
 
@@ -113,7 +113,7 @@ Second review
 -------------
 
 A second reading of the plan and the specification, without simulation, gave
-three more cases. We ran the shortest bench that shows each one, and all three
+three more cases. The shortest bench that shows each one was run, and all three
 held for the plan.
 
 .. list-table::
