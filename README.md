@@ -88,11 +88,11 @@ again.
 At tt the trim figures are from the whole `signoff run` of `make test` on a
 clean clone (2026-12-25, 77 minutes on 8 cores), whose worst figures and trim
 ranges agree with the single runs; the tt run of `signoff sim` had lost a
-sample to the machine running out of memory. The system bench runs the search on the typical devices and a 900 MHz
-tone after it; its code was 15 at tt, 26 at ss_cold, 22 at ss_hot and 5 at
-ff_hot, and at tt that is the code that the DC sweep of the DAC gives for
-100 uA (15). The lowest sense drop is the lower of the two drops at the last
-comparison, over the ten samples.
+sample to the machine running out of memory. The system bench runs the search
+on the typical devices and a 900 MHz tone after it; its code was 15 at tt, 26
+at ss_cold, 22 at ss_hot and 5 at ff_hot, and at tt that is the code that the
+DC sweep of the DAC gives for 100 uA (15). The lowest sense drop is the lower
+of the two drops at the last comparison, over the ten samples.
 
 ## Building and testing
 
