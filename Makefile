@@ -43,14 +43,11 @@ benches/trim_clock.inc: scripts/clock.tcl
 # and VDD and TEMP move it.
 
 SIGNOFF_CORNER = $(if $(filter tt,$(CORNER)),tt,$(if $(filter ff,$(CORNER)),ff_hot,$(if $(filter ss,$(CORNER)),$(if $(TEMP),$(if $(shell [ $(TEMP) -lt 27 ] && echo cold),ss_cold,ss_hot),ss_cold),$(CORNER))))
-comma := ,
-space := $(subst ,, )
-AT = $(subst $(space),$(comma),$(strip $(if $(VDD),vdd=$(VDD)) $(if $(TEMP),temp=$(TEMP))))
+# Each setting takes its own --at, because a comma inside one makes a sweep.
+AT = $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP))
 
 sim: build
-	for bench in ac noise wakeup; do \
-	    signoff sim signoff/lna.toml $$bench --corner $(SIGNOFF_CORNER) $(if $(AT),--at $(AT)) --out build/signoff/sim-$$bench || exit 1; \
-	done
+	signoff sim signoff/lna.toml ac noise wakeup --corner $(SIGNOFF_CORNER) $(AT) -j 3 --out build/signoff/sim
 
 trim: build
 	signoff sim signoff/lna.toml dac_sweep --corner tt --at iref=$(IREF) --out build/signoff/trim-sweep
