@@ -18,7 +18,7 @@ IREF ?= 100u
 
 # BUILD
 
-build: $(NETLISTS) build/logic/lna_trim.spice benches/trim_clock.inc
+build: $(NETLISTS) build/logic/lna_trim.spice build/logic/lna_trim_cosim.vvp benches/trim_clock.inc benches/trim_windows.inc
 
 # xschem wants a folder under HOME, and runs started together need the undo
 # buffer in memory.
@@ -33,6 +33,11 @@ build/logic/lna_trim.v: rtl/lna_trim.sv scripts/synth_trim.tcl
 
 build/logic/lna_trim.spice: build/logic/lna_trim.v scripts/trim_spice.tcl
 	tclsh scripts/trim_spice.tcl $< $@
+
+# The trim bench runs the RTL in Icarus through d_cosim.
+build/logic/lna_trim_cosim.vvp: rtl/lna_trim_cosim.sv rtl/lna_trim.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -s lna_trim_cosim -o $@ $^
 
 # The clock of the trim and system benches is generated and committed.
 benches/trim_clock.inc: scripts/clock.tcl

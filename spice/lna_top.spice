@@ -2,11 +2,24 @@
 .subckt lna_top VDD VDDD VSS RFIN RFOUT EN IREF TRIM_CLK TRIM_START RST_N
 + CODE_LOAD CODE_IN0 CODE_IN1 CODE_IN2 CODE_IN3 CODE_IN4
 + CODE0 CODE1 CODE2 CODE3 CODE4 TRIM_DONE TRIM_FAIL
+xanalog VDD VSS RFIN RFOUT S1 EN IREF CODE0 CODE1 CODE2 CODE3 CODE4 HALF BUSY LATCH CMP lna_analog
+
+* The source coil sits here rather than in lna_analog so that the benches' probe of the
+* core current, @r.xdut.xdegen.rloss[i], keeps its path.
+xdegen S1 VSS lna_degen
+
+xtrim VDDD VSS TRIM_CLK RST_N EN TRIM_START CMP CODE_IN0 CODE_IN1 CODE_IN2 CODE_IN3 CODE_IN4 CODE_LOAD
++ CODE0 CODE1 CODE2 CODE3 CODE4 TRIM_DONE TRIM_FAIL BUSY LATCH HALF lna_trim
+.ends lna_top
+
+* ANALOG BLOCKS
+* Everything but the trim logic and the source coil, so that the trim bench can run the
+* logic in a cosimulation beside it.
+.subckt lna_analog VDD VSS RFIN RFOUT S1 EN IREF CODE0 CODE1 CODE2 CODE3 CODE4 HALF BUSY LATCH CMP
 
 * RF PATH
 xfeed VSS RFIN G BIAS ENB lna_feed
 xcore VSS G S1 RFOUT VCAS BIAS SNS FS BOOST lna_core
-xdegen S1 VSS lna_degen
 xtank VDD RFOUT lna_tank
 
 * BIAS AND WAKE
@@ -17,8 +30,6 @@ xwake VDD VSS EN READY BUSY ENI ENB FS BOOST lna_wake
 
 * TRIM
 xcomp VDD VSS LATCH BUSY SNS IREF CMP lna_comp
-xtrim VDDD VSS TRIM_CLK RST_N EN TRIM_START CMP CODE_IN0 CODE_IN1 CODE_IN2 CODE_IN3 CODE_IN4 CODE_LOAD
-+ CODE0 CODE1 CODE2 CODE3 CODE4 TRIM_DONE TRIM_FAIL BUSY LATCH HALF lna_trim
 
 * WIRE ESTIMATES
 * Routes between blocks at about 0.15 fF/um, 130 to 270 um long in a macro of
@@ -40,4 +51,4 @@ cw_code1 CODE1 VSS 30f
 cw_code2 CODE2 VSS 30f
 cw_code3 CODE3 VSS 30f
 cw_code4 CODE4 VSS 30f
-.ends lna_top
+.ends lna_analog
