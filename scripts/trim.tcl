@@ -3,17 +3,36 @@ source [file join [file dirname [info script]] wave.tcl]
 
 namespace eval trim {}
 
+# Logic levels are judged at half the logic supply, which the record carries, so that a
+# pin that never moves is read as low or high and not at half its own noise.
+proc trim::threshold {table} {
+    set supply [lindex [wave::column $table vddd] end]
+    if {$supply < 1.0} {
+        wave::fail "the logic supply ends at $supply V"
+    }
+    return [expr {0.5 * $supply}]
+}
+
 proc trim::edges {table name direction} {
-    set times [wave::scale $table]
-    set values [wave::column $table $name]
-    set level [expr {0.5 * ([tcl::mathfunc::max {*}$values] + [tcl::mathfunc::min {*}$values])}]
-    return [wave::crossings $times $values $level $direction]
+    return [wave::crossings [wave::scale $table] [wave::column $table $name] [trim::threshold $table] $direction]
 }
 
 proc trim::level {table name t} {
-    set values [wave::column $table $name]
-    set high [tcl::mathfunc::max {*}$values]
-    return [expr {[wave::at [wave::scale $table] $values $t] > 0.5 * $high}]
+    return [expr {[wave::at [wave::scale $table] [wave::column $table $name] $t] > [trim::threshold $table]}]
+}
+
+# Each compare must start inside a decision window, where the deck's breakpoints hold
+# the integrator to short steps, and the window must last while the latch regenerates.
+proc trim::check_windows {table compares lead regenerate} {
+    set times [wave::scale $table]
+    set window [wave::column $table window]
+    foreach rise $compares {
+        foreach t [list [expr {$rise - $lead}] [expr {$rise + $regenerate}]] {
+            if {[wave::at $times $window $t] < 0.5} {
+                wave::fail "the compare that starts at [format %.1f [expr {$rise * 1e9}]] ns is not inside a decision window at [format %.1f [expr {$t * 1e9}]] ns"
+            }
+        }
+    }
 }
 
 # Figures of one search: the core current before it (the reset code) and after it,
@@ -47,6 +66,11 @@ proc trim::figures {table window} {
     if {[llength $compares] != 5} {
         wave::fail "[llength $compares] compare periods in the search, not 5"
     }
+    set rises [lmap t [trim::edges $table latch rise] {expr {$t > $start && $t <= $done ? $t : [continue]}}]
+    if {[llength $rises] != 5} {
+        wave::fail "[llength $rises] compare starts in the search, not 5"
+    }
+    trim::check_windows $table $rises 1e-9 5e-9
     set last [expr {[lindex $compares end] - 1e-9}]
     set drops [lmap name {drop_replica drop_reference} {wave::at $times [wave::column $table $name] $last}]
 
