@@ -39,9 +39,13 @@ build/logic/lna_trim_cosim.vvp: rtl/lna_trim_cosim.sv rtl/lna_trim.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -s lna_trim_cosim -o $@ $^
 
-# The clock of the trim and system benches is generated and committed.
+# The stepped clock of the system bench and the decision windows of the trim and system
+# benches are generated and committed.
 benches/trim_clock.inc: scripts/clock.tcl
-	tclsh $< $@
+	tclsh $< clock $@
+
+benches/trim_windows.inc: scripts/clock.tcl
+	tclsh $< windows $@
 
 # ONE CORNER
 # CORNER picks the locked corner of that process (ss goes to ss_cold below 27 C),
