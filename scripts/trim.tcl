@@ -87,9 +87,38 @@ proc trim::figures {table window} {
         search_ns [expr {1e9 * ($done - $start)}]]
 }
 
+# The outcome of one search as a person at the tester reads it: the code, both flags
+# and the core current at the end. Only a search that ended without TRIM_DONE, or with
+# TRIM_FAIL, is an error, so that a reference other than 100 uA can be tried.
+proc trim::outcome {table window} {
+    set times [wave::scale $table]
+    set stop [lindex $times end]
+    set code 0
+    set bits ""
+    foreach bit {4 3 2 1 0} {
+        set level [trim::level $table code$bit $stop]
+        append bits $level
+        incr code [expr {$level << $bit}]
+    }
+    set done [trim::level $table trim_done $stop]
+    set fail [trim::level $table trim_fail $stop]
+    set core [expr {1e3 * [wave::mean $times [wave::column $table core] [expr {$stop - $window}] $stop]}]
+    set lines [list "CODE\[4:0\] = $bits ($code)" "TRIM_DONE = $done" "TRIM_FAIL = $fail" \
+        [format "core current = %.4f mA" $core]]
+    if {!$done || $fail} {
+        wave::fail "[join $lines \n]\nthe search failed: TRIM_DONE is $done and TRIM_FAIL is $fail at [format %.0f [expr {$stop * 1e9}]] ns"
+    }
+    return [join $lines \n]
+}
+
 proc trim::main {arguments} {
-    set options [wave::options {-window 200e-9} $arguments trim.txt]
-    set figures [trim::figures [wave::read [dict get $options file]] [wave::number $options -window]]
+    set options [wave::options {-window 200e-9 -outcome 0} $arguments trim.txt]
+    set table [wave::read [dict get $options file]]
+    if {[dict get $options -outcome]} {
+        puts [trim::outcome $table [wave::number $options -window]]
+        return
+    }
+    set figures [trim::figures $table [wave::number $options -window]]
     dict for {name value} $figures {
         puts [format [expr {$name eq "code" ? "%s = %d" : "%s = %.4f"}] $name $value]
     }

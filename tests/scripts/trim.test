@@ -124,6 +124,18 @@ test trim-15 {a record without the logic supply fails} -body {
     script trim $other
 } -returnCodes error -match glob -result {*no vector 'vddd'*}
 
+test trim-16 {the outcome of a search names the code in bits and in decimal} -body {
+    script trim [list [trim_record tr16.txt code 9] -outcome 1]
+} -result "CODE\[4:0\] = 01001 (9)\nTRIM_DONE = 1\nTRIM_FAIL = 0\ncore current = 2.0200 mA"
+
+test trim-17 {a search that ends with TRIM_FAIL is an error and still shows its code} -body {
+    script trim [list [trim_record tr17.txt code 31 fail 1] -outcome 1]
+} -returnCodes error -match glob -result {*CODE\[4:0\] = 11111 (31)*TRIM_FAIL = 1*the search failed*}
+
+test trim-18 {a search that never raises TRIM_DONE is an error} -body {
+    script trim [list [trim_record tr18.txt done 9e-6] -outcome 1]
+} -returnCodes error -match glob -result "*TRIM_DONE = 0*the search failed*"
+
 test trim-8 {a missing file fails} -body {
     script trim [file join [temporaryDirectory] none.txt]
 } -returnCodes error -match glob -result {*no such file*}
