@@ -1,6 +1,7 @@
 #!/usr/bin/env tclsh
 # Usage: tclsh scripts/clock.tcl clock OUTPUT.inc
 #        tclsh scripts/clock.tcl windows OUTPUT.inc ?-piece SECONDS? ?-length SECONDS?
+#            ?-first SECONDS? ?-spacing SECONDS? ?-count N? ?-name NODE?
 
 namespace eval trimclock {}
 
@@ -63,7 +64,10 @@ proc trimclock::windows {{piece 50e-12} {length 12e-9} {first 2.3e-6} {spacing 2
     if {![string is double -strict $length] || $length < 4 * $piece} {
         trimclock::fail "a window of '$length' s is not four pieces of $piece s"
     }
-    if {$length >= $spacing} {
+    if {![string is integer -strict $count] || $count < 1} {
+        trimclock::fail "a count of windows needs a whole number, not '$count'"
+    }
+    if {$count > 1 && $length >= $spacing} {
         trimclock::fail "windows of $length s overlap at a spacing of $spacing s"
     }
     set pieces [expr {int(round($length / $piece))}]
@@ -94,12 +98,12 @@ proc trimclock::deck {source words} {
 }
 
 proc trimclock::main {arguments} {
-    set usage "usage: tclsh scripts/clock.tcl clock|windows OUTPUT.inc ?-piece SECONDS? ?-length SECONDS?"
+    set usage "usage: tclsh scripts/clock.tcl clock|windows OUTPUT.inc ?-piece S? ?-length S? ?-first S? ?-spacing S? ?-count N? ?-name NODE?"
     if {[llength $arguments] < 2 || [llength $arguments] % 2} {
         trimclock::fail $usage
     }
     lassign $arguments kind output
-    set options [dict create -piece 50e-12 -length 12e-9]
+    set options [dict create -piece 50e-12 -length 12e-9 -first 2.3e-6 -spacing 200e-9 -count 5 -name window]
     foreach {key value} [lrange $arguments 2 end] {
         if {![dict exists $options $key]} {
             trimclock::fail "unknown option $key ($usage)"
@@ -114,9 +118,13 @@ proc trimclock::main {arguments} {
             set text [trimclock::deck "vclk clk_s 0 pwl(" [trimclock::edges]]
         }
         windows {
-            set words [trimclock::windows [dict get $options -piece] [dict get $options -length]]
-            set text [trimclock::deck "vwindow window 0 pwl(" $words]
-            append text "\nrwindow window 0 1k"
+            set name [dict get $options -name]
+            if {![regexp {^[a-z][a-z0-9_]*$} $name]} {
+                trimclock::fail "'$name' is not a node name"
+            }
+            set words [trimclock::windows {*}[lmap key {-piece -length -first -spacing -count} {dict get $options $key}]]
+            set text [trimclock::deck "v$name $name 0 pwl(" $words]
+            append text "\nr$name $name 0 1k"
         }
         default {
             trimclock::fail $usage

@@ -105,7 +105,7 @@ signed off, and a SIGNOFF OPEN run has items still listed in `signoff/pending`.
 |---|---|
 | `make build` | netlists from xschem, logic synthesis with Yosys, and its SPICE on the kit's cells |
 | `make sim CORNER=ss VDD=1.62 TEMP=-40` | ac, noise and wakeup benches at one corner |
-| `make trim IREF=100u` | DC sweep of the DAC, then the search on transistors, printing the code |
+| `make trim IREF=100u` | one search at tt on typical devices on the trim bench, printing the code, TRIM_DONE, TRIM_FAIL and the core current; it exits non-zero only where the search failed |
 | `make test` | the test command: builds, runs the tcltest and Icarus tests, then `signoff run` on every configuration in `signoff/` |
 
 CI runs `.ci/run`, which installs what it uses and calls `make test`.
