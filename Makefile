@@ -18,7 +18,7 @@ IREF ?= 100u
 
 # BUILD
 
-build: $(NETLISTS) build/logic/lna_trim.spice build/logic/lna_trim_cosim.vvp benches/trim_clock.inc benches/trim_windows.inc
+build: $(NETLISTS) build/logic/lna_trim.spice build/logic/lna_trim_cosim.vvp benches/trim_clock.inc benches/trim_windows.inc benches/tone_window.inc
 
 # xschem wants a folder under HOME, and runs started together need the undo
 # buffer in memory.
@@ -39,13 +39,16 @@ build/logic/lna_trim_cosim.vvp: rtl/lna_trim_cosim.sv rtl/lna_trim.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -s lna_trim_cosim -o $@ $^
 
-# The stepped clock of the system bench and the decision windows of the trim and system
-# benches are generated and committed.
+# The stepped clock of the system bench, the decision windows of the trim and system
+# benches and the system bench's tone window are generated and committed.
 benches/trim_clock.inc: scripts/clock.tcl
 	tclsh $< clock $@
 
 benches/trim_windows.inc: scripts/clock.tcl
 	tclsh $< windows $@
+
+benches/tone_window.inc: scripts/clock.tcl
+	tclsh $< windows $@ -piece 40e-12 -length 30e-9 -first 3.77e-6 -count 1 -name tone_window
 
 # ONE CORNER
 # CORNER picks the locked corner of that process (ss goes to ss_cold below 27 C),

@@ -6,8 +6,9 @@ vddd vddd 0 {vddd}
 
 * RF SOURCE AND LOAD
 * -40 dBm available from 50 ohm is 6.32 mV peak open-circuit. The tone starts once
-* the search has ended, so the long search runs with coarse time steps.
-vs src 0 dc 0 sin(0 6.32m 900e6 3.5u)
+* the search has ended and the bias has settled, so the long search runs with coarse
+* time steps.
+vs src 0 dc 0 sin(0 6.32m 900e6 3.74u)
 rs src in 50
 xlg in rfin gate_coil
 cmix rfout 0 50f
@@ -30,8 +31,13 @@ xsink iref 0 tester_sink iref={iref}
 xdut vdd vddd 0 rfin rfout en iref trim_clk trim_start rst_n code_load ci ci ci ci ci
 + code0 code1 code2 code3 code4 trim_done trim_fail lna_top
 
-* DECISION WINDOWS
+* DECISION AND TONE WINDOWS
+* Sources on their own that only set breakpoints. At the project's reltol the
+* comparator's decisions and the tone need short steps, and a tolerance tight enough
+* for the tone over the whole run cost 18 to 23 minutes, so short steps are forced
+* across each decision and across the last 30 ns, where the tone is read.
 .include trim_windows.inc
+.include tone_window.inc
 
 * DC SEARCH INSTANCE
 * The logic holds BUSY, HALF and the code in flops that no operating point can set, so
@@ -71,15 +77,7 @@ rlatch_dc latch_dc_s latch_dc 50
 .option bypass=0
 
 .control
-* SEARCH AND TONE
-* The search runs at the project's reltol, with the comparator's decisions on the short
-* steps of the decision windows. At that tolerance the tone read 0.8 dB under the ac
-* bench at tt, so the run stops before the tone and goes on at reltol = 1e-4.
-stop when time > 3.45u
 tran 1n 3.8u 3.45u 20n
-option reltol=1e-4
-delete all
-resume
 
 let high = v(vddd)[length(v(vddd)) - 1] / 2
 let code = (v(code0)[length(v(code0)) - 1] gt high) + 2 * (v(code1)[length(v(code1)) - 1] gt high)

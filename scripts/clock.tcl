@@ -57,7 +57,7 @@ proc trimclock::edges {{period 100e-9} {high 50e-9} {edge 1e-9} {piece 100e-12} 
 # wrong side, so each window is cut into short pieces from the edge on. The source
 # reads 1 inside a window, so that the trim script can check that every LATCH edge
 # fell inside one.
-proc trimclock::windows {{piece 50e-12} {length 12e-9} {first 2.3e-6} {spacing 200e-9} {count 5}} {
+proc trimclock::windows {{piece 100e-12} {length 10e-9} {first 2.3e-6} {spacing 200e-9} {count 5}} {
     if {![string is double -strict $piece] || $piece <= 0} {
         trimclock::fail "a piece needs a positive length, not '$piece'"
     }
@@ -103,7 +103,7 @@ proc trimclock::main {arguments} {
         trimclock::fail $usage
     }
     lassign $arguments kind output
-    set options [dict create -piece 50e-12 -length 12e-9 -first 2.3e-6 -spacing 200e-9 -count 5 -name window]
+    set options [dict create -piece 100e-12 -length 10e-9 -first 2.3e-6 -spacing 200e-9 -count 5 -name window]
     foreach {key value} [lrange $arguments 2 end] {
         if {![dict exists $options $key]} {
             trimclock::fail "unknown option $key ($usage)"
