@@ -1,8 +1,9 @@
-* The trim logic as the synthesised netlist in Icarus (make build), with the pins of lna_trim.
-* Every pin of the logic is driven by a drive-1 cell (flop outputs and clkinv_1), so each
+* The trim logic's RTL in Icarus (make build), with the pins of lna_trim. Every pin of
+* the synthesised logic is driven by a drive-1 cell (flop outputs and clkinv_1), so each
 * output bridge drives a buf_1 on transistors, whose output stage gives the pin a cell's own
 * edge and source impedance at the corner. Each input passes a buf_1 too, which loads the
 * analog net as a cell input does and is read by the bridge at half the logic supply.
+* The buf_1 subcircuit comes in with the lna_trim cell's netlist, which signoff supplies.
 .subckt lna_trim_cosim VDDD VSS TRIM_CLK RST_N EN TRIM_START CMP CODE_IN0 CODE_IN1 CODE_IN2 CODE_IN3 CODE_IN4 CODE_LOAD
 + CODE0 CODE1 CODE2 CODE3 CODE4 TRIM_DONE TRIM_FAIL BUSY LATCH HALF
 
@@ -23,7 +24,10 @@ ain [load_b ci4_b ci3_b ci2_b ci1_b ci0_b cmp_b start_b en_b rst_b clk_b]
 .model logic_in adc_bridge in_low={0.5 * vddd} in_high={0.5 * vddd} rise_delay=1e-12 fall_delay=1e-12
 
 * LOGIC
-* The flops' clock-to-output delay is the 1 ns unit delay of the kit's functional models.
+* The RTL changes its outputs on the clock edge itself, and d_cosim's output delay (1 ns by
+* default) stands for the flops' clock to output. The synthesised netlist on the kit's
+* unit-delay models ran ahead of ngspice whenever a step was cut back, and the Icarus
+* shim reported a time reversal at the slow corner.
 alogic [d_load d_ci4 d_ci3 d_ci2 d_ci1 d_ci0 d_cmp d_start d_en d_rst d_clk]
 + [d_half d_latch d_busy d_fail d_done d_code4 d_code3 d_code2 d_code1 d_code0] logic_model
 .model logic_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/lna_trim_cosim.vvp"]
