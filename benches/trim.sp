@@ -12,7 +12,7 @@ cmix rfout 0 50f
 
 * TESTER PINS
 * Reset until 30 ns, EN at 50 ns, TRIM_START just after the clock edge at 400 ns,
-* once the wake is over.
+* once the wake is over. The flops are in Icarus, so TRIM_CLK needs no stepped edges.
 ven en_s 0 pwl(0 0 50n 0 50.5n {vdd})
 ren en_s en 50
 vrst rst_s 0 pwl(0 0 30n 0 31n {vddd})
@@ -60,9 +60,9 @@ let code1 = v(code1)
 let code2 = v(code2)
 let code3 = v(code3)
 let code4 = v(code4)
+let vddd = v(vddd)
 set wr_singlescale
 set wr_vecnames
-let vddd = v(vddd)
 wrdata trim.txt vddd core trim_start trim_done trim_fail latch window drop_replica drop_reference code0 code1 code2 code3 code4
 .endc
 .end
