@@ -18,7 +18,7 @@ IREF ?= 100u
 
 # BUILD
 
-build: $(NETLISTS) build/logic/lna_trim.spice benches/trim_clock.inc
+build: $(NETLISTS) build/logic/lna_trim.spice build/logic/lna_trim_cosim.vvp benches/trim_clock.inc benches/trim_windows.inc benches/tone_window.inc
 
 # xschem wants a folder under HOME, and runs started together need the undo
 # buffer in memory.
@@ -34,9 +34,21 @@ build/logic/lna_trim.v: rtl/lna_trim.sv scripts/synth_trim.tcl
 build/logic/lna_trim.spice: build/logic/lna_trim.v scripts/trim_spice.tcl
 	tclsh scripts/trim_spice.tcl $< $@
 
-# The clock of the trim and system benches is generated and committed.
+# The trim bench runs the RTL in Icarus through d_cosim.
+build/logic/lna_trim_cosim.vvp: rtl/lna_trim_cosim.sv rtl/lna_trim.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -s lna_trim_cosim -o $@ $^
+
+# The stepped clock of the system bench, the decision windows of the trim and system
+# benches and the system bench's tone window are generated and committed.
 benches/trim_clock.inc: scripts/clock.tcl
-	tclsh $< $@
+	tclsh $< clock $@
+
+benches/trim_windows.inc: scripts/clock.tcl
+	tclsh $< windows $@
+
+benches/tone_window.inc: scripts/clock.tcl
+	tclsh $< windows $@ -piece 40e-12 -length 30e-9 -first 3.77e-6 -count 1 -name tone_window
 
 # ONE CORNER
 # CORNER picks the locked corner of that process (ss goes to ss_cold below 27 C),
@@ -49,9 +61,19 @@ AT = $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP))
 sim: build
 	signoff sim signoff/lna.toml ac noise wakeup --corner $(SIGNOFF_CORNER) $(AT) -j 3 --out build/signoff/sim
 
+# One search at tt on typical devices, at the reference given. The trim rows are set for
+# 100 uA, so signoff's verdict is kept in the log, and only the search's own outcome
+# (TRIM_DONE high, TRIM_FAIL low) decides the exit status.
 trim: build
-	signoff sim signoff/lna.toml dac_sweep --corner tt --at iref=$(IREF) --out build/signoff/trim-sweep
-	signoff sim signoff/lna.toml trim --corner tt --at iref=$(IREF) --out build/signoff/trim
+	@rm -rf build/signoff/trim
+	@mkdir -p build/signoff
+	@echo "signoff sim signoff/lna.toml trim --corner tt --samples 0 --at iref=$(IREF) (log in build/signoff/trim.log)"
+	@signoff sim signoff/lna.toml trim --corner tt --samples 0 --at iref=$(IREF) --out build/signoff/trim > build/signoff/trim.log 2>&1 || true
+	@records=$$(ls build/signoff/trim/spec/trim/*/trim.txt 2>/dev/null); \
+	if [ $$(echo $$records | wc -w) -ne 1 ]; then \
+	    tail -5 build/signoff/trim.log; echo "make trim: the search left no record"; exit 1; \
+	fi; \
+	tclsh scripts/trim.tcl $$records -outcome 1
 
 # TESTS
 

@@ -1,61 +1,143 @@
 #!/usr/bin/env tclsh
-# Usage: tclsh scripts/clock.tcl OUTPUT.inc
+# Usage: tclsh scripts/clock.tcl clock OUTPUT.inc
+#        tclsh scripts/clock.tcl windows OUTPUT.inc ?-piece SECONDS? ?-length SECONDS?
+#            ?-first SECONDS? ?-spacing SECONDS? ?-count N? ?-name NODE?
 
-# TRIM_CLK AS A PWL SOURCE
-# The same 10 MHz clock as pulse(0 {vddd} 0 1n 1n 49n 100n), but every edge is cut
-# into 100 ps pieces that run on for 0.5 ns past its end. Each corner of a PWL is a
-# breakpoint, and ngspice starts a step after a breakpoint at a tenth of the gap to
-# the next one, so the flops switch on steps of a few picoseconds. With the plain
-# pulse the steps across an edge reached 0.3 ns and flops changed state with their
-# clock still low.
+namespace eval trimclock {}
 
-set period  100e-9
-set high    50e-9
-set edge    1e-9
-set piece   100e-12
-set tail    0.5e-9
-set stop    3.8e-6
+# Every corner of a PWL source is a breakpoint, and ngspice starts a step after a
+# breakpoint at a tenth of the gap to the next one, so a source cut into short pieces
+# holds the integrator to short steps wherever the pieces lie.
 
-proc level {share} {
-  if {$share <= 0.0} {
-    return 0
-  }
-  if {$share >= 1.0} {
-    return "{vddd}"
-  }
-  return [format "{%.1f*vddd}" $share]
+proc trimclock::fail {message} {
+    return -code error -errorcode {CLOCK FAIL} $message
 }
 
-if {[llength $argv] != 1} {
-  puts stderr "usage: tclsh scripts/clock.tcl OUTPUT.inc"
-  exit 1
-}
-
-# CORNERS
-set pieces [expr {int(round(($edge + $tail) / $piece))}]
-set words {}
-for {set cycle 0} {$cycle * $period < $stop} {incr cycle} {
-  foreach {start rising} [list [expr {$cycle * $period}] 1 [expr {$cycle * $period + $high}] 0] {
-    for {set i 0} {$i <= $pieces} {incr i} {
-      set share [expr {min(1.0, $i * $piece / $edge)}]
-      if {!$rising} {
-        set share [expr {1.0 - $share}]
-      }
-      lappend words [format "%.1fn" [expr {($start + $i * $piece) * 1e9}]] [level $share]
+proc trimclock::level {share} {
+    if {$share <= 0.0} {
+        return 0
     }
-  }
+    if {$share >= 1.0} {
+        return "{vddd}"
+    }
+    return [format "{%.1f*vddd}" $share]
+}
+
+proc trimclock::time {seconds} {
+    return [format "%.3fn" [expr {$seconds * 1e9}]]
+}
+
+# TRIM_CLK
+# The same 10 MHz clock as pulse(0 {vddd} 0 1n 1n 49n 100n), but every edge is cut into
+# 100 ps pieces that run on for 0.5 ns past its end, so the flops of the logic on
+# transistors switch on steps of a few picoseconds. With the plain pulse the steps
+# across an edge reached 0.3 ns and flops changed state with their clock still low.
+proc trimclock::edges {{period 100e-9} {high 50e-9} {edge 1e-9} {piece 100e-12} {tail 0.5e-9} {stop 3.8e-6}} {
+    set pieces [expr {int(round(($edge + $tail) / $piece))}]
+    set words {}
+    for {set cycle 0} {$cycle * $period < $stop} {incr cycle} {
+        foreach {start rising} [list [expr {$cycle * $period}] 1 [expr {$cycle * $period + $high}] 0] {
+            for {set i 0} {$i <= $pieces} {incr i} {
+                set share [expr {min(1.0, $i * $piece / $edge)}]
+                if {!$rising} {
+                    set share [expr {1.0 - $share}]
+                }
+                lappend words [format "%.1fn" [expr {($start + $i * $piece) * 1e9}]] [trimclock::level $share]
+            }
+        }
+    }
+    return $words
+}
+
+# DECISION WINDOWS
+# The comparator is clocked by LATCH, which rises on the clock edges at 2.3, 2.5, 2.7,
+# 2.9 and 3.1 us: the benches raise TRIM_START at 402 ns, the search starts on the
+# edge at 700 ns and compares after its 16 settle clocks. At ss_cold the latch
+# regenerates about 3.5 ns after the edge, and on steps of 0.3 ns it settled on the
+# wrong side, so each window is cut into short pieces from the edge on. The source
+# reads 1 inside a window, so that the trim script can check that every LATCH edge
+# fell inside one.
+proc trimclock::windows {{piece 100e-12} {length 10e-9} {first 2.3e-6} {spacing 200e-9} {count 5}} {
+    if {![string is double -strict $piece] || $piece <= 0} {
+        trimclock::fail "a piece needs a positive length, not '$piece'"
+    }
+    if {![string is double -strict $length] || $length < 4 * $piece} {
+        trimclock::fail "a window of '$length' s is not four pieces of $piece s"
+    }
+    if {![string is integer -strict $count] || $count < 1} {
+        trimclock::fail "a count of windows needs a whole number, not '$count'"
+    }
+    if {$count > 1 && $length >= $spacing} {
+        trimclock::fail "windows of $length s overlap at a spacing of $spacing s"
+    }
+    set pieces [expr {int(round($length / $piece))}]
+    set words [list 0 0]
+    for {set window 0} {$window < $count} {incr window} {
+        set start [expr {$first + $window * $spacing}]
+        lappend words [trimclock::time $start] 0
+        for {set i 1} {$i <= $pieces} {incr i} {
+            lappend words [trimclock::time [expr {$start + $i * $piece}]] 1
+        }
+        lappend words [trimclock::time [expr {$start + ($pieces + 1) * $piece}]] 0
+    }
+    return $words
 }
 
 # OUTPUT
-set lines [list "* Generated by scripts/clock.tcl. Do not edit." "vclk clk_s 0 pwl("]
-foreach {time value} $words {
-  set pair "$time $value"
-  if {[string length [lindex $lines end]] + [string length $pair] > 100} {
-    lappend lines "+"
-  }
-  lset lines end "[lindex $lines end] $pair"
+proc trimclock::deck {source words} {
+    set lines [list "* Generated by scripts/clock.tcl. Do not edit." $source]
+    foreach {time value} $words {
+        set pair "$time $value"
+        if {[string length [lindex $lines end]] + [string length $pair] > 100} {
+            lappend lines "+"
+        }
+        lset lines end "[lindex $lines end] $pair"
+    }
+    lset lines end "[lindex $lines end] )"
+    return [join $lines \n]
 }
-lset lines end "[lindex $lines end] )"
-set channel [open [lindex $argv 0] w]
-puts $channel [join $lines \n]
-close $channel
+
+proc trimclock::main {arguments} {
+    set usage "usage: tclsh scripts/clock.tcl clock|windows OUTPUT.inc ?-piece S? ?-length S? ?-first S? ?-spacing S? ?-count N? ?-name NODE?"
+    if {[llength $arguments] < 2 || [llength $arguments] % 2} {
+        trimclock::fail $usage
+    }
+    lassign $arguments kind output
+    set options [dict create -piece 100e-12 -length 10e-9 -first 2.3e-6 -spacing 200e-9 -count 5 -name window]
+    foreach {key value} [lrange $arguments 2 end] {
+        if {![dict exists $options $key]} {
+            trimclock::fail "unknown option $key ($usage)"
+        }
+        dict set options $key $value
+    }
+    switch -- $kind {
+        clock {
+            if {[llength $arguments] > 2} {
+                trimclock::fail "the clock takes no options"
+            }
+            set text [trimclock::deck "vclk clk_s 0 pwl(" [trimclock::edges]]
+        }
+        windows {
+            set name [dict get $options -name]
+            if {![regexp {^[a-z][a-z0-9_]*$} $name]} {
+                trimclock::fail "'$name' is not a node name"
+            }
+            set words [trimclock::windows {*}[lmap key {-piece -length -first -spacing -count} {dict get $options $key}]]
+            set text [trimclock::deck "v$name $name 0 pwl(" $words]
+            append text "\nr$name $name 0 1k"
+        }
+        default {
+            trimclock::fail $usage
+        }
+    }
+    set channel [open $output w]
+    puts $channel $text
+    close $channel
+}
+
+if {[info exists ::argv0] && [file tail $::argv0] eq "clock.tcl"} {
+    if {[catch {trimclock::main $::argv} message]} {
+        puts stderr "clock: $message"
+        exit 1
+    }
+}
