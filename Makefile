@@ -14,7 +14,7 @@ VDD ?=
 TEMP ?=
 IREF ?= 100u
 
-.PHONY: build sim trim test tcltest logic-test layout model datasheet clean
+.PHONY: build sim trim mismatch test tcltest logic-test layout model datasheet clean
 
 # BUILD
 
@@ -74,6 +74,20 @@ trim: build
 	    tail -5 build/signoff/trim.log; echo "make trim: the search left no record"; exit 1; \
 	fi; \
 	tclsh scripts/trim.tcl $$records -outcome 1
+
+# MISMATCH
+# The trim bench's search over many samples, outside CI. MISMATCH_CORNERS and
+# MISMATCH_SAMPLES narrow it. signoff's verdict stays in the log, and the summary
+# fails on a sample past 5 %, a TRIM_FAIL, a missing sample or a code range whose
+# three sigma leaves 1 to 30.
+MISMATCH_CORNERS ?= tt,ss_cold,ff_hot
+MISMATCH_SAMPLES ?= 100
+
+mismatch: build
+	@rm -rf build/mismatch
+	@mkdir -p build
+	signoff sim signoff/lna.toml trim --corner $(MISMATCH_CORNERS) --samples $(MISMATCH_SAMPLES) --out build/mismatch > build/mismatch.log 2>&1 || true
+	tclsh scripts/mismatch.tcl build/mismatch -corners $(MISMATCH_CORNERS) -samples $(MISMATCH_SAMPLES) | tee build/mismatch/summary.txt; exit $${PIPESTATUS[0]}
 
 # TESTS
 
