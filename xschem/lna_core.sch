@@ -39,7 +39,7 @@ T {2.0 mA at gm/ID near 13, Cgs about 0.9 pF;
 L = 0.35 um, not 0.5 um, keeps fT high enough
 for the noise figure at ss and 85 C, and the
 gate area (190 um2) still gives 1.1 % mirror sigma} 160 -40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 0 0 0 {name=Cex model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 0 0 0 {name=Cex model=cap_mim_m3_1 W=9 L=9 MF=1 spiceprefix=X}
 C {lab_pin.sym} 400 -30 0 1 {name=l9 lab=G}
 C {lab_pin.sym} 400 30 0 1 {name=l10 lab=S1}
 T {0.21 pF across g-s lowers the input Q so
@@ -63,7 +63,7 @@ C {lab_pin.sym} 780 0 0 0 {name=l16 lab=BIAS}
 C {lab_pin.sym} 820 0 0 1 {name=l17 lab=VSS}
 C {lab_pin.sym} 820 30 0 1 {name=l18 lab=SR}
 T {M1 / 10, same 5 um fingers} 860 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 820 120 0 0 {name=Rr W=5.73 L=0.5 model=res_high_po spiceprefix=X mult=6}
+C {sky130_fd_pr/res_high_po.sym} 820 120 0 0 {name=Rr W=5.73 L=0.51 model=res_high_po spiceprefix=X mult=6}
 C {lab_pin.sym} 820 90 0 1 {name=l19 lab=SR}
 C {lab_pin.sym} 820 150 0 1 {name=l20 lab=VSS}
 C {lab_pin.sym} 800 120 0 0 {name=l21 lab=VSS}
@@ -93,7 +93,7 @@ C {lab_pin.sym} 1520 -30 0 1 {name=l30 lab=NB1}
 C {lab_pin.sym} 1480 0 0 0 {name=l31 lab=BIAS}
 C {lab_pin.sym} 1520 0 0 1 {name=l32 lab=VSS}
 C {lab_pin.sym} 1520 30 0 1 {name=l33 lab=SB1}
-C {sky130_fd_pr/res_high_po.sym} 1520 120 0 0 {name=Rb1 W=5.73 L=0.5 model=res_high_po spiceprefix=X mult=6}
+C {sky130_fd_pr/res_high_po.sym} 1520 120 0 0 {name=Rb1 W=5.73 L=0.51 model=res_high_po spiceprefix=X mult=6}
 C {lab_pin.sym} 1520 90 0 1 {name=l34 lab=SB1}
 C {lab_pin.sym} 1520 150 0 1 {name=l35 lab=VSS}
 C {lab_pin.sym} 1500 120 0 0 {name=l36 lab=VSS}
@@ -121,7 +121,7 @@ C {lab_pin.sym} 1720 -30 0 1 {name=l45 lab=NB2}
 C {lab_pin.sym} 1680 0 0 0 {name=l46 lab=BIAS}
 C {lab_pin.sym} 1720 0 0 1 {name=l47 lab=VSS}
 C {lab_pin.sym} 1720 30 0 1 {name=l48 lab=SB2}
-C {sky130_fd_pr/res_high_po.sym} 1720 120 0 0 {name=Rb2 W=5.73 L=0.5 model=res_high_po spiceprefix=X mult=6}
+C {sky130_fd_pr/res_high_po.sym} 1720 120 0 0 {name=Rb2 W=5.73 L=0.51 model=res_high_po spiceprefix=X mult=6}
 C {lab_pin.sym} 1720 90 0 1 {name=l49 lab=SB2}
 C {lab_pin.sym} 1720 150 0 1 {name=l50 lab=VSS}
 C {lab_pin.sym} 1700 120 0 0 {name=l51 lab=VSS}
@@ -149,7 +149,7 @@ C {lab_pin.sym} 1920 -30 0 1 {name=l60 lab=NB3}
 C {lab_pin.sym} 1880 0 0 0 {name=l61 lab=BIAS}
 C {lab_pin.sym} 1920 0 0 1 {name=l62 lab=VSS}
 C {lab_pin.sym} 1920 30 0 1 {name=l63 lab=SB3}
-C {sky130_fd_pr/res_high_po.sym} 1920 120 0 0 {name=Rb3 W=5.73 L=0.5 model=res_high_po spiceprefix=X mult=6}
+C {sky130_fd_pr/res_high_po.sym} 1920 120 0 0 {name=Rb3 W=5.73 L=0.51 model=res_high_po spiceprefix=X mult=6}
 C {lab_pin.sym} 1920 90 0 1 {name=l64 lab=SB3}
 C {lab_pin.sym} 1920 150 0 1 {name=l65 lab=VSS}
 C {lab_pin.sym} 1900 120 0 0 {name=l66 lab=VSS}
@@ -172,7 +172,7 @@ C {lab_pin.sym} 2320 -30 0 1 {name=l71 lab=DS}
 C {lab_pin.sym} 2280 0 0 0 {name=l72 lab=BIAS}
 C {lab_pin.sym} 2320 0 0 1 {name=l73 lab=VSS}
 C {lab_pin.sym} 2320 30 0 1 {name=l74 lab=SS}
-C {sky130_fd_pr/res_high_po.sym} 2320 120 0 0 {name=Rs W=5.73 L=0.5 model=res_high_po spiceprefix=X mult=6}
+C {sky130_fd_pr/res_high_po.sym} 2320 120 0 0 {name=Rs W=5.73 L=0.51 model=res_high_po spiceprefix=X mult=6}
 C {lab_pin.sym} 2320 90 0 1 {name=l75 lab=SS}
 C {lab_pin.sym} 2320 150 0 1 {name=l76 lab=VSS}
 C {lab_pin.sym} 2300 120 0 0 {name=l77 lab=VSS}
