@@ -118,7 +118,7 @@ build/layout/lvs.log: build/layout/lna_core.pex.spice build/xschem/lna_core.spic
 	    -e '/^X[^ ]* VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 /d' build/layout/lna_core.lvs.spice > build/layout/lna_core.netgen.spice
 	rm -f $@
 	netgen -batch lvs "build/layout/lna_core.netgen.spice lna_core" "build/xschem/lna_core.spice lna_core" $(NETGEN_SETUP) $@.part > build/layout/netgen.log 2>&1
-	@grep -q 'Circuits match uniquely' $@.part && ! grep -q 'failed pin matching\|do not match' $@.part || { echo "netgen finds the layout and the schematic unlike (see $@.part)"; exit 1; }
+	@grep -q 'Circuits match uniquely' $@.part && ! grep -q 'failed pin matching\|do not match\|Property errors' $@.part || { echo "netgen finds the layout and the schematic unlike (see $@.part)"; exit 1; }
 	mv $@.part $@
 	@echo "netgen lvs: circuits match uniquely"
 
