@@ -27,7 +27,7 @@ proc band {layer x1 x2 extent} {
     rect $layer $x1 [lindex $extent 0] $x2 [lindex $extent 1]
 }
 
-# Via1 and via2 on a narrow stripe: the wider enclosure goes along the stripe.
+# Via1 on a narrow stripe puts its wider enclosure along the stripe.
 proc via1 {x y1 y2} {
     rect via1 [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] $y2
     rect m1 [expr {$x - 0.13}] [expr {$y1 - 0.03}] [expr {$x + 0.13}] [expr {$y2 + 0.03}]
@@ -53,11 +53,6 @@ proc via3 {x1 y1 x2 y2} {
 proc via4 {x1 y1 x2 y2} {
     at $x1 $y1 $x2 $y2
     sky130::via4_draw
-}
-
-proc mcon {x1 y1 x2 y2} {
-    at $x1 $y1 $x2 $y2
-    sky130::mcon_draw
 }
 
 proc tap {x1 y1 x2 y2} {
@@ -106,8 +101,6 @@ proc nfet {name x y w l nf {gates bottom}} {
 
 cellname create lna_core
 load lna_core
-
-
 
 # PLAN
 # Seventeen places at one pitch in each row: a dummy at each end, Ms on the
@@ -268,22 +261,24 @@ band m3 [expr {$first - 3.75}] [expr {$last + 3.75}] $out_bus
 # The boost switches sit over their cascodes and feed BIAS from above. The
 # fast-start switch sits past the right-hand dummy, between G and BIAS.
 
+# Two fingers: the source in the middle is taken off below, the drains above.
 proc switch_pair {name x y} {
     nfet $name $x $y 5 0.15 2 both
     rect m1 [expr {$x - 0.385}] [expr {$y - 2.89}] [expr {$x + 1.06}] [expr {$y - 2.66}]
     rect m1 [expr {$x + 0.095}] [expr {$y + 2.66}] [expr {$x + 1.06}] [expr {$y + 2.89}]
     rect m1 [expr {$x + 0.76}] [expr {$y - 2.89}] [expr {$x + 1.06}] [expr {$y + 2.89}]
-    foreach stripe [list [expr {$x - 0.48}] $x [expr {$x + 0.48}]] {
-        via1 $stripe [expr {$y - 2.35}] [expr {$y + 2.35}]
+    via1 $x [expr {$y - 2.35}] [expr {$y - 0.3}]
+    foreach stripe [list [expr {$x - 0.48}] [expr {$x + 0.48}]] {
+        via1 $stripe [expr {$y + 0.3}] [expr {$y + 2.35}]
     }
 }
 
 foreach place {3 11 13} {
     set x [x_of $place]
     switch_pair boost$place $x $row_switch
-    rect m2 [expr {$x - 0.14}] [lindex $cascode_bar 0] [expr {$x + 0.14}] [expr {$row_switch + 2.38}]
+    rect m2 [expr {$x - 0.14}] [lindex $cascode_bar 0] [expr {$x + 0.14}] [expr {$row_switch - 0.27}]
     foreach stripe [list [expr {$x - 0.48}] [expr {$x + 0.48}]] {
-        rect m2 [expr {$stripe - 0.14}] [expr {$row_switch - 2.38}] [expr {$stripe + 0.14}] [lindex $bias_top 1]
+        rect m2 [expr {$stripe - 0.14}] [expr {$row_switch + 0.27}] [expr {$stripe + 0.14}] [lindex $bias_top 1]
         via2 [expr {$stripe - 0.14}] [lindex $bias_top_via 0] [expr {$stripe + 0.14}] [lindex $bias_top_via 1]
     }
 }
@@ -302,11 +297,11 @@ switch_pair fast $switch_x $row_mirror
 rect m1 [expr {$switch_x - 1.2}] -2.89 [expr {$switch_x - 0.9}] 2.89
 rect m1 [expr {$switch_x - 1.2}] -2.89 [expr {$switch_x - 0.385}] -2.66
 rect m1 [expr {$switch_x - 1.2}] 2.66 [expr {$switch_x + 0.095}] 2.89
-rect m2 [expr {$switch_x - 0.14}] [lindex $gate_via 0] [expr {$switch_x + 0.14}] 2.38
+rect m2 [expr {$switch_x - 0.14}] [lindex $gate_via 0] [expr {$switch_x + 0.14}] -0.27
 via2 [expr {$switch_x - 0.2}] [lindex $gate_via 0] [expr {$switch_x + 0.2}] [lindex $gate_via 1]
 via3 [expr {$switch_x - 0.2}] [lindex $gate_via 0] [expr {$switch_x + 0.2}] [lindex $gate_via 1]
 foreach stripe [list [expr {$switch_x - 0.48}] [expr {$switch_x + 0.48}]] {
-    rect m2 [expr {$stripe - 0.14}] [expr {$row_mirror - 2.38}] [expr {$stripe + 0.14}] [lindex $drain_bar 1]
+    rect m2 [expr {$stripe - 0.14}] [expr {$row_mirror + 0.27}] [expr {$stripe + 0.14}] [lindex $drain_bar 1]
 }
 band m2 [expr {$switch_x - 0.62}] [expr {$link_x + 0.5}] $drain_bar
 via2 [expr {$link_x - 0.4}] [expr {[lindex $drain_bar 0] + 0.05}] [expr {$link_x + 0.4}] [expr {[lindex $drain_bar 1] - 0.05}]
@@ -328,7 +323,8 @@ foreach kind $places {
     incr index
 }
 set s1_width [expr {[lindex $source_bar 1] - [lindex $source_bar 0]}]
-set s1_resistance [routes::tapped [routes::stack [list m4 $s1_width m5 4.24]] $middle $m1_loads]
+set s1_top_width [expr {4.0 + 2 * 0.12}]   ;# met5 around the via4 from -1.9 to 2.1
+set s1_resistance [routes::tapped [routes::stack [list m4 $s1_width m5 $s1_top_width]] $middle $m1_loads]
 set target [expr {10 * $s1_resistance}]
 
 set spine_width 5.8
@@ -351,7 +347,7 @@ set routes [dict create]
 foreach {name place} {Ms 8 Mr 5 B1 11 B2 3 B3 13} {
     set x [x_of $place]
     set along [expr {abs($x + 3.3 - $middle)}]
-    set back [expr {$return_spine + ($along > 0 ? [routes::piece m3 $along 1.0] * $vss_stack / [routes::piece m3 1.0 1.0] : 0)}]
+    set back [expr {$return_spine + $along * $vss_stack}]
     set left [expr {$target - $back - $source_spine}]
     if {$left <= 0} {
         error "the return path of $name alone is [format %.3f $back] ohm, over the target of [format %.3f $target] ohm"
@@ -380,9 +376,34 @@ foreach {name place} {Ms 8 Mr 5 B1 11 B2 3 B3 13} {
     rect m3 [expr {$x - 2.0 - $width / 2}] $spine_top [expr {$x - 2.0 + $width / 2}] [lindex $source_bar 0]
 }
 
+# SNUBBER
+# Rsn and Csn from S1 to VSS, past the last boost unit. S1 comes down on met5,
+# over the gate and BIAS buses, to the resistor's upper head; the lower head
+# feeds Csn's top plate on met4, and Csn's bottom plate joins the VSS bus.
+
+set snubber_x 116.0
+set snubber_y -12.0
+device Rsn sky130_fd_pr__res_high_po_5p73 $snubber_x $snubber_y {l 0.51 guard 0}
+set snubber_side 15.0
+set snubber_cap_x [expr {$snubber_x + 5.0 + $snubber_side / 2 + 0.93}]
+set snubber_cap_y -17.0
+device Csn sky130_fd_pr__cap_mim_m3_1 $snubber_cap_x $snubber_cap_y [list w $snubber_side l $snubber_side]
+
+rect m5 [expr {$snubber_x - 1.12}] [expr {$snubber_y + 1.5}] [expr {$snubber_x + 1.12}] 0.0
+via4 [expr {$snubber_x - 1.0}] [expr {$snubber_y + 0.6}] [expr {$snubber_x + 1.0}] [expr {$snubber_y + 1.9}]
+foreach {bottom top} [list [expr {$snubber_y + 0.5}] [expr {$snubber_y + 2.0}] [expr {$snubber_y - 2.0}] [expr {$snubber_y - 0.5}]] {
+    rect m4 [expr {$snubber_x - 1.4}] [expr {$bottom - 0.1}] [expr {$snubber_x + 1.4}] [expr {$top + 0.1}]
+    via3 [expr {$snubber_x - 1.2}] $bottom [expr {$snubber_x + 1.2}] $top
+    via2 [expr {$snubber_x - 1.2}] $bottom [expr {$snubber_x + 1.2}] $top
+    via1_area [expr {$snubber_x - 1.2}] $bottom [expr {$snubber_x + 1.2}] $top
+}
+rect m4 [expr {$snubber_x - 1.4}] [expr {$snubber_y - 2.1}] [expr {$snubber_cap_x - $snubber_side / 2}] [expr {$snubber_y - 0.4}]
+rect m4 [expr {$snubber_cap_x + $snubber_side / 2 + 0.43}] [lindex $vss_bus 1] [expr {$snubber_cap_x + $snubber_side / 2 + 0.91}] $snubber_cap_y
+
 # VSS
 # One ground: a p-tap ring, a tap strip under the mirror row and tap columns at
-# the row ends, joined in metal to the stacked VSS bus under the resistors.
+# the row ends, joined in metal to the stacked VSS bus under the resistors. The
+# bus is the ground reference of the source routes, tapped at the centroid.
 
 lassign $ring ring_left ring_bottom ring_right ring_top
 foreach {x1 y1 x2 y2} [list \
@@ -403,6 +424,7 @@ rect m1 [expr {[x_of 16] + 3.7}] -0.3 [expr {[x_of 16] + 5.3}] 0.3
 rect m1 [expr {[x_of 16] + 1.6}] [expr {$row_cascode - 0.3}] [expr {[x_of 16] + 5.3}] [expr {$row_cascode + 0.3}]
 
 band m3 [expr {$ring_left - 0.2}] [expr {$ring_right + 0.2}] $vss_bus
+band m4 [expr {$ring_left + 0.4}] [expr {$ring_right - 0.4}] $vss_bus
 via3 [expr {$ring_left + 0.5}] [expr {[lindex $vss_bus 0] + 0.2}] [expr {$ring_right - 0.5}] [expr {$vss_top - 0.2}]
 via4 [expr {$ring_left + 0.5}] [expr {[lindex $vss_bus 0] + 0.12}] [expr {$ring_right - 0.5}] [expr {$vss_top - 0.12}]
 foreach x [list $ring_left [expr {$ring_right - 0.17}]] {
@@ -412,7 +434,7 @@ foreach x [list $ring_left [expr {$ring_right - 0.17}]] {
 
 # PORTS
 
-pin VSS 1 m1 $middle [expr {$ring_bottom - 0.1}]
+pin VSS 1 m5 $middle [expr {$vss_top - 0.05}]
 pin G 2 m4 $cap_x [expr {([lindex $gate_bus 0] + [lindex $gate_bus 1]) / 2}]
 pin S1 3 m5 $middle 2.16
 pin OUT 4 m3 $middle [expr {([lindex $out_bus 0] + [lindex $out_bus 1]) / 2}]

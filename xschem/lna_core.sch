@@ -42,9 +42,21 @@ gate area (190 um2) still gives 1.1 % mirror sigma} 160 -40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 400 0 0 0 {name=Cex model=cap_mim_m3_1 W=9 L=9 MF=1 spiceprefix=X}
 C {lab_pin.sym} 400 -30 0 1 {name=l9 lab=G}
 C {lab_pin.sym} 400 30 0 1 {name=l10 lab=S1}
-T {0.21 pF across g-s lowers the input Q so
-S11 spans the band at the MIM corners;
+T {0.17 pF across g-s lowers the input Q so
+S11 spans the band at the MIM corners; the
+drawn G-S1 wiring adds about 40 fF to it;
 bottom plate on S1} 430 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 400 200 0 0 {name=Rsn W=5.73 L=0.51 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 400 170 0 1 {name=l82 lab=S1}
+C {lab_pin.sym} 400 230 0 1 {name=l83 lab=SN}
+C {lab_pin.sym} 380 200 0 0 {name=l84 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 320 0 0 {name=Csn model=cap_mim_m3_1 W=15 L=15 MF=1 spiceprefix=X}
+C {lab_pin.sym} 400 290 0 1 {name=l85 lab=SN}
+C {lab_pin.sym} 400 350 0 1 {name=l86 lab=VSS}
+T {snubber: above the resonance of Ls with the
+source junctions (6 to 13 GHz) the source looks
+capacitive and Re(Zin) went below 0 on the
+extracted core; 96 ohm and 0.46 pF damp it} 430 230 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 -200 0 0 {name=Mrc L=0.15 W=30 nf=6 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

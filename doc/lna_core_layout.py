@@ -1,0 +1,17 @@
+import os
+import sys
+
+import klayout.lay as lay
+
+# Writes doc/lna_core_layout.png from build/layout/lna_core.gds:
+#   $PYTHON_EXE doc/lna_core_layout.py build/layout/lna_core.gds doc/lna_core_layout.png
+source, target = sys.argv[1:3]
+view = lay.LayoutView()
+view.set_config("background-color", "#ffffff")
+view.set_config("grid-visible", "false")
+view.set_config("text-visible", "true")
+view.load_layout(source, True)
+view.load_layer_props(os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/klayout/tech/sky130A.lyp"))
+view.max_hier()
+view.zoom_fit()
+view.save_image(target, 1200, 420)
