@@ -94,7 +94,7 @@ build/layout/lna_core_flat.gds: build/layout/lna_core.gds layout/flatten.py
 build/layout/magic_drc.txt: build/layout/lna_core_flat.gds layout/drc.tcl
 	rm -f $@
 	$(MAGIC) layout/drc.tcl < /dev/null > $(@D)/magic_drc.log 2>&1
-	@grep -q '^DRC FINISHED' $(@D)/magic_drc.log && test -f $@ || { echo "Magic's DRC did not finish (see $(@D)/magic_drc.log)"; exit 1; }
+	@grep -q '^DRC FINISHED' $(@D)/magic_drc.log && grep -q '^magic drc drc(full): ' $(@D)/magic_drc.log && test -f $@ || { echo "Magic's full DRC did not finish (see $(@D)/magic_drc.log)"; exit 1; }
 	@grep '^magic drc' $(@D)/magic_drc.log
 	@test ! -s $@ || { echo "Magic's full rules find errors, listed in $@.failed"; mv $@ $@.failed; exit 1; }
 

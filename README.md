@@ -94,6 +94,36 @@ at ss_cold, 22 at ss_hot and 5 at ff_hot, and at tt that is the code that the
 DC sweep of the DAC gives for 100 uA (15). The lowest sense drop is the lower
 of the two drops at the last comparison, over the ten samples.
 
+## Drawn core
+
+![lna_core](doc/lna_core_layout.png)
+
+The core is drawn by `layout/lna_core.tcl` with Magic's own sky130 device
+generators (the picture is written by `doc/lna_core_layout.py` from the GDS).
+M1 is ten units of eleven 5 um fingers at L = 0.35 um in one row of seventeen
+places, with a dummy at each end. Ms sits on M1's centroid, Mr and one boost
+unit sit 24 um either side of it and the other two boost units 40 um either
+side. M2 and the other cascodes sit in a second row right over their units, so
+D1 is a short bar between the rows. S1 is met4 and met5 over the mirror row,
+tapped at the centroid, and G runs on met4 below the row. The source
+resistors sit under their units, and an RC snubber (96 ohm, 0.46 pF) from S1
+to VSS keeps the input resistance positive above 6 GHz. The core is
+8840 um2 (lna_core.area_um2).
+
+The extraction is for capacitance only, so the DC drop of the source wiring is
+budgeted from the drawn squares. The script prints it:
+
+| route | drawn resistance | as a multiple of S1 |
+|---|---|---|
+| S1, effective for 2 mA, from the centroid | 0.045 ohm | 1 |
+| Ms source and return, for 0.2 mA | 0.444 ohm | 9.96 |
+| Mr source and return, for 0.2 mA | 0.447 ohm | 10.02 |
+
+`make layout` runs the script, Magic's full rules and the kit's KLayout deck
+(no error in either), netgen against the xschem netlist (a unique match) and
+the extraction. In the extracted netlist G carries 95 fF of wiring
+capacitance, D1 188 fF and BIAS 89 fF.
+
 ## Building and testing
 
 The project needs ngspice, xschem, Yosys, Icarus Verilog, Tcl with tcllib, the
