@@ -17,7 +17,7 @@ ven en_s 0 {vdd}
 ren en_s en 50
 
 xdut vdd vddd 0 rfin rfout en iref trim_clk trim_start rst_n code_load ci0 ci1 ci2 ci3 ci4
-+ code0 code1 code2 code3 code4 trim_done trim_fail lna_top
++ code0 code1 code2 code3 code4 trim_done trim_fail lna_top_held
 
 .control
 noise v(rfout) vs lin 21 800e6 1000e6

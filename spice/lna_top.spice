@@ -12,6 +12,37 @@ xtrim VDDD VSS TRIM_CLK RST_N EN TRIM_START CMP CODE_IN0 CODE_IN1 CODE_IN2 CODE_
 + CODE0 CODE1 CODE2 CODE3 CODE4 TRIM_DONE TRIM_FAIL BUSY LATCH HALF lna_trim
 .ends lna_top
 
+* TOP LEVEL WITH THE LOGIC HELD
+* For the benches in which the trim logic holds still (no TRIM_CLK, RST_N low, CODE_LOAD
+* high). Its 1234 transistors took about 90 % of such a run (wakeup at tt: 10.6 minutes
+* against 1.1 minutes with kit buffers in its place, and the same wake time), so
+* lna_trim_held drives the held code and the idle levels through kit buffers instead.
+* The power, powerdown, restore and system benches keep the logic on transistors.
+.subckt lna_top_held VDD VDDD VSS RFIN RFOUT EN IREF TRIM_CLK TRIM_START RST_N
++ CODE_LOAD CODE_IN0 CODE_IN1 CODE_IN2 CODE_IN3 CODE_IN4
++ CODE0 CODE1 CODE2 CODE3 CODE4 TRIM_DONE TRIM_FAIL
+xanalog VDD VSS RFIN RFOUT S1 EN IREF CODE0 CODE1 CODE2 CODE3 CODE4 HALF BUSY LATCH CMP lna_analog
+xdegen S1 VSS lna_degen
+xtrim VDDD VSS TRIM_CLK RST_N EN TRIM_START CMP CODE_IN0 CODE_IN1 CODE_IN2 CODE_IN3 CODE_IN4 CODE_LOAD
++ CODE0 CODE1 CODE2 CODE3 CODE4 TRIM_DONE TRIM_FAIL BUSY LATCH HALF lna_trim_held
+.ends lna_top_held
+
+* Idle logic: CODE follows CODE_IN as CODE_LOAD makes it, BUSY, LATCH and the flags
+* low, HALF high. The buffers come with the lna_trim cell's netlist.
+.subckt lna_trim_held VDDD VSS TRIM_CLK RST_N EN TRIM_START CMP CODE_IN0 CODE_IN1 CODE_IN2 CODE_IN3 CODE_IN4
++ CODE_LOAD CODE0 CODE1 CODE2 CODE3 CODE4 TRIM_DONE TRIM_FAIL BUSY LATCH HALF
+xcode0 CODE_IN0 VSS VSS VDDD VDDD CODE0 sky130_fd_sc_hd__buf_1
+xcode1 CODE_IN1 VSS VSS VDDD VDDD CODE1 sky130_fd_sc_hd__buf_1
+xcode2 CODE_IN2 VSS VSS VDDD VDDD CODE2 sky130_fd_sc_hd__buf_1
+xcode3 CODE_IN3 VSS VSS VDDD VDDD CODE3 sky130_fd_sc_hd__buf_1
+xcode4 CODE_IN4 VSS VSS VDDD VDDD CODE4 sky130_fd_sc_hd__buf_1
+xdone VSS VSS VSS VDDD VDDD TRIM_DONE sky130_fd_sc_hd__buf_1
+xfail VSS VSS VSS VDDD VDDD TRIM_FAIL sky130_fd_sc_hd__buf_1
+xbusy VSS VSS VSS VDDD VDDD BUSY sky130_fd_sc_hd__buf_1
+xlatch VSS VSS VSS VDDD VDDD LATCH sky130_fd_sc_hd__buf_1
+xhalf VDDD VSS VSS VDDD VDDD HALF sky130_fd_sc_hd__buf_1
+.ends lna_trim_held
+
 * ANALOG BLOCKS
 * Everything but the trim logic and the source coil, so that the trim bench can run the
 * logic in a cosimulation beside it.
