@@ -114,3 +114,95 @@ ss_cold and 4 to 7 at ff_hot, all within the range, and the trimmed current
 stayed within 2.005 to 2.083 mA and 1.957 to 2.043 mA (signoff sim, trim bench,
 2026-12-25). Code 30 at ss_cold leaves one code of room; the next step is a
 flatter spread of the reference over the corners.
+
+XSPICE and the truncation-error tolerance
+-----------------------------------------
+
+Once a deck holds an XSPICE device, ngspice cuts trtol to 1 for the whole run
+("Reducing trtol to 1 for xspice 'A' devices"), which cost the trim bench the
+time that its decision windows saved. The bench sets ``xtrtol = 7`` to keep the
+default.
+
+Time reversal in the cosimulation
+---------------------------------
+
+The synthesised netlist on the kit's unit-delay models ran ahead of ngspice
+whenever a step was cut back, and at ss_cold the Icarus shim reported a time
+reversal on the decision edges, which voids the run. The trim bench now runs
+the RTL, which switches on the clock edge itself, and d_cosim's 1 ns output
+delay stands for the flops' clock to output.
+
+Comparator decisions without trtol = 1
+--------------------------------------
+
+The trim bench replaces trtol = 1 by breakpoint windows of 100 ps pieces over
+10 ns from each LATCH edge, and the trim script fails any compare that starts
+outside a window. Without the windows, 7 of 10 ss_cold samples ended on other
+codes and 2 ran to code 31. With pieces of 20, 50, 100 and 200 ps the ten
+samples gave the same codes and currents (``signoff sim signoff/lna.toml trim
+--corner ss_cold --samples 10``, 2026-12-25).
+
+Tone tolerance in the system bench
+----------------------------------
+
+An ``option reltol`` given after ``stop`` is not taken up by ``resume``,
+because the running analysis keeps its own options, so the tone could not be
+read at a tighter tolerance than the search. The tone is now read in a 30 ns
+window of 40 ps pieces at the project's tolerance, and lies within 0.06 dB of
+the ac bench's gain at 900 MHz at every corner.
+
+Logic levels in the trim script
+-------------------------------
+
+The trim script judged each pin against its own maximum, so a TRIM_FAIL
+resting at a few nanovolts read as high. Levels are now judged at half of the
+logic supply.
+
+Resistor length in the drawn core
+---------------------------------
+
+Magic's full rules reject the 0.34 um body that the kit's generator draws for
+a 5.73 x 0.5 um res_high_po (poly.1a). The source resistors of the mirror
+units are now 0.51 um long in the schematic and the layout, about 0.5 % more
+resistance.
+
+Resistors missing from the extraction
+-------------------------------------
+
+Magic lost the poly resistors when it extracted the generator cells from the
+hierarchical GDS, and lost some of them when its full DRC ran first in the
+same session. The layout flow now flattens the GDS with KLayout and extracts
+in a Magic session of its own.
+
+D1 wiring capacitance
+---------------------
+
+The first drawing put 270 fF of wiring on D1, because the drain and source
+met2 stripes of the array ran side by side. Drains now leave the top of their
+stripes and sources the bottom, which gives 188 fF.
+
+Input resonance on the extracted core
+-------------------------------------
+
+The extracted G to S1 wiring (38 fF) lies across Cex, so the input resonance
+dropped and the NF at ss_hot reached 3.09 dB at 1000 MHz, against the 3.0 dB
+aimed at for the extracted core. Cex went from 10 x 10 um to 9 x 9 um, which
+gives 2.98 dB.
+
+Negative input resistance on the extracted core
+-----------------------------------------------
+
+The extracted netlist carries M1 as 110 finger devices, each with its own
+source junction. Against Ls the source then looks capacitive above the
+junctions' resonance, and the lowest real part of the input impedance went to
+-0.27 to -1.24 ohm between 6 and 13 GHz. Merging M1 back into one device, or
+zeroing its source junctions, restored about +10 ohm, which located the cause.
+An RC snubber from S1 to VSS (res_high_po of 96 ohm and a 0.46 pF MIM) now
+keeps the stability row met at every corner, at about 0.05 dB of NF. A 2.5 ohm
+gate resistor also worked but cost 0.14 dB.
+
+netgen's match with property errors
+-----------------------------------
+
+netgen prints "Circuits match uniquely" even where device properties differ,
+so ``make layout`` also fails on "Property errors".
