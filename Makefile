@@ -14,7 +14,7 @@ VDD ?=
 TEMP ?=
 IREF ?= 100u
 
-.PHONY: build sim trim mismatch test tcltest logic-test layout model datasheet clean
+.PHONY: build sim trim mismatch test tcltest logic-test commands-test layout model datasheet clean
 
 # BUILD
 
@@ -98,7 +98,11 @@ logic-test: build/logic/lna_trim.v
 	tclsh tests/logic/run.tcl rtl
 	tclsh tests/logic/run.tcl gate
 
-test: build tcltest logic-test layout
+# Every make command that the README gives, typed as a new user would.
+commands-test: build
+	tclsh tests/commands/run.tcl
+
+test: build tcltest logic-test layout commands-test
 	@for config in $(CONFIGS); do \
 	    echo "signoff run $$config"; \
 	    signoff run $$config || exit 1; \
