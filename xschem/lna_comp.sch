@@ -47,20 +47,20 @@ C {sky130_fd_pr/res_high_po.sym} 400 100 0 0 {name=RG2 W=6 L=21.35 model=res_hig
 C {lab_pin.sym} 400 70 0 1 {name=l22 lab=replica_2}
 C {lab_pin.sym} 400 130 0 1 {name=l23 lab=replica_3}
 C {lab_pin.sym} 380 100 0 0 {name=l24 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 400 200 0 0 {name=RGR W=0.35 L=10 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 400 200 0 0 {name=RGR W=0.35 L=7 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 400 170 0 1 {name=l25 lab=replica_3}
 C {lab_pin.sym} 400 230 0 1 {name=l26 lab=gate_replica}
 C {lab_pin.sym} 380 200 0 0 {name=l27 lab=VSS}
-T {11 kohm, isolates the pin capacitance} 460 180 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po.sym} 400 300 0 0 {name=RGF W=0.35 L=10 model=res_high_po spiceprefix=X mult=1}
+T {7.4 kohm, isolates the pin capacitance} 460 180 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po.sym} 400 300 0 0 {name=RGF W=0.35 L=7 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 400 270 0 1 {name=l28 lab=IREF}
 C {lab_pin.sym} 400 330 0 1 {name=l29 lab=gate_reference}
 C {lab_pin.sym} 380 300 0 0 {name=l30 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 0 0 0 {name=CGR model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 0 0 0 {name=CGR model=cap_mim_m3_1 W=31.6 L=31.6 MF=1 spiceprefix=X}
 C {lab_pin.sym} 600 -30 0 1 {name=l31 lab=VDD}
 C {lab_pin.sym} 600 30 0 1 {name=l32 lab=gate_replica}
-T {0.5 pF, 8 ns with the resistors} 660 -20 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 0 0 0 {name=CGF model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
+T {2 pF, 15 ns with the resistors: at 0.5 pF the clock kick (200 mV common mode) met the soft SNS node and the stiff IREF pin unequally and turned a 1 % input around at ss with res low} 660 -20 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 0 0 0 {name=CGF model=cap_mim_m3_1 W=31.6 L=31.6 MF=1 spiceprefix=X}
 C {lab_pin.sym} 800 -30 0 1 {name=l33 lab=VDD}
 C {lab_pin.sym} 800 30 0 1 {name=l34 lab=gate_reference}
 C {sky130_fd_pr/pfet_01v8.sym} 0 500 0 0 {name=MSR L=0.25 W=20 nf=1 mult=4
