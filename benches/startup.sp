@@ -13,9 +13,13 @@ ren en_s en 1k
 
 xref vdd 0 en iu icas ready lna_ref
 
-* the DAC's PMOS diode on IU, and the cascode bias with its bypass on ICAS
+* the DAC's diode on IU (40 units and the always-on switch, as in lna_dac), and
+* the cascode bias with its bypass on ICAS
 viu vdd iu_s 0
-xpd iu iu iu_s iu_s sky130_fd_pr__pfet_01v8 L=1 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 mult=1 m=1
+xpd nd iu iu_s iu_s sky130_fd_pr__pfet_01v8 L=1 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 mult=40 m=40
+xps iu 0 nd iu_s sky130_fd_pr__pfet_01v8 L=0.18 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=20 m=20
+* the gates of the DAC's other 628 units, its cells and boost
+xpg iu_s iu iu_s iu_s sky130_fd_pr__pfet_01v8 L=1 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 mult=628 m=628
 xcasc vdd 0 icas en vcas lna_casc
 cg vcas 0 0.6p
 cready ready 0 10f
