@@ -1,4 +1,4 @@
-lawake-lna wakeup: 900 MHz gain after EN rises, following a short EN-low pulse
+lawake-lna wakeup: 900 MHz gain after EN rises, from a settled power-down and after a short EN-low pulse
 .include board.inc
 .include pins_static.inc
 .include dc_trim.inc
@@ -6,10 +6,12 @@ lawake-lna wakeup: 900 MHz gain after EN rises, following a short EN-low pulse
 vdd vdd 0 {vdd}
 vddd vddd 0 {vddd}
 
-* EN high for 60 ns, low for 40 ns, then high: the second one-shot must be as
-* long as the first. The operating point is taken at DC with EN high for the
-* code, and the transient starts from EN low.
-ven en_s 0 dc {vdd} pwl(0 0 20n 0 20.5n {vdd} 80n {vdd} 80.5n 0 120n 0 120.5n {vdd})
+* The operating point is taken at DC with EN high for the code, and each
+* transient starts from its own operating point with EN low, a settled
+* power-down. The first rises at 20 ns and stays high. The second is high for
+* 60 ns, low for 40 ns, then high, so the second one-shot must be as long as
+* the first.
+ven en_s 0 dc {vdd} pwl(0 0 20n 0 20.5n {vdd})
 ren en_s en 50
 
 * -40 dBm available from 50 ohm: 6.32 mV peak open-circuit
@@ -22,9 +24,17 @@ xdut vdd vddd 0 rfin rfout en iref trim_clk trim_start rst_n code_load ci0 ci1 c
 + code0 code1 code2 code3 code4 trim_done trim_fail lna_top
 
 .control
-tran 50p 620n 0 50p
 set wr_singlescale
 set wr_vecnames
-wrdata wake.txt v(en) v(rfout) v(src)
+
+* SETTLED POWER-DOWN
+tran 50p 520n 0 50p
+wrdata wake_settled.txt v(en) v(rfout) v(src)
+
+* SHORT EN-LOW PULSE
+let high = v(vdd)[0]
+alter @ven[pwl] = [ 0 0 20n 0 20.5n $&high 80n $&high 80.5n 0 120n 0 120.5n $&high ]
+tran 50p 620n 0 50p
+wrdata wake_pulse.txt v(en) v(rfout) v(src)
 .endc
 .end

@@ -46,17 +46,34 @@ proc wake::average {periods} {
     return [expr {[tcl::mathop::+ {*}[lmap period $periods {lindex $period 1}]] / double([llength $periods])}]
 }
 
+# Each case is read from its own file, and the worse settling time is the figure.
 proc wake::main {arguments} {
-    set options [wave::options {-f 900e6 -band 1.0 -enable v(en) -output v(rfout) -source v(src)} $arguments wake.txt]
-    set table [wave::read [dict get $options file]]
-    lassign [wake::settle $table [wave::number $options -f] [wave::number $options -band] \
-        [dict get $options -enable] [dict get $options -output]] settle final
-    set times [wave::scale $table]
-    set period [expr {1.0 / [wave::number $options -f]}]
-    set source [wave::tone $times [wave::column $table [dict get $options -source]] [wave::number $options -f] \
-        [expr {[lindex $times end] - 10 * $period}] [lindex $times end]]
-    puts [format "settle_ns = %.2f" [expr {$settle * 1e9}]]
-    puts [format "wake_gain_db = %.3f" [expr {20 * log10($final / $source)}]]
+    set options [wave::options {-f 900e6 -band 1.0 -enable v(en) -output v(rfout) -source v(src) -pulse {}} \
+        $arguments wake_settled.txt]
+    set files [dict create settled [dict get $options file] pulse [dict get $options -pulse]]
+    if {[dict get $files pulse] eq ""} {
+        dict set files pulse [file join [file dirname [dict get $options file]] wake_pulse.txt]
+    }
+    set f [wave::number $options -f]
+    set period [expr {1.0 / $f}]
+
+    set settles {}
+    set gains {}
+    foreach case {settled pulse} {
+        set table [wave::read [dict get $files $case]]
+        lassign [wake::settle $table $f [wave::number $options -band] \
+            [dict get $options -enable] [dict get $options -output]] settle final
+        set times [wave::scale $table]
+        set source [wave::tone $times [wave::column $table [dict get $options -source]] $f \
+            [expr {[lindex $times end] - 10 * $period}] [lindex $times end]]
+        set gain [expr {20 * log10($final / $source)}]
+        puts [format "settle_%s_ns = %.2f" $case [expr {$settle * 1e9}]]
+        puts [format "gain_%s_db = %.3f" $case $gain]
+        lappend settles $settle
+        lappend gains $gain
+    }
+    puts [format "settle_ns = %.2f" [expr {[tcl::mathfunc::max {*}$settles] * 1e9}]]
+    puts [format "wake_gain_db = %.3f" [tcl::mathfunc::min {*}$gains]]
 }
 
 wave::run wake {wake::main $::argv}
