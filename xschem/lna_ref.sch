@@ -47,35 +47,35 @@ C {lab_pin.sym} -20 60 0 0 {name=l14 lab=EN}
 C {lab_pin.sym} 20 30 0 1 {name=l15 lab=VDD}
 C {lab_pin.sym} 20 60 0 1 {name=l16 lab=VDD}
 T {gate line to VDD at EN low} 60 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 180 0 0 {name=CVG model=cap_mim_m3_1 W=10 L=20 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 180 0 0 {name=CVG model=cap_mim_m3_1 W=10 L=50 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 150 0 1 {name=l17 lab=VG}
 C {lab_pin.sym} 0 210 0 1 {name=l18 lab=VDD}
-T {0.4 pF on the dominant node with the mirror gates: 54 deg or more at every corner} 40 160 0 0 0.2 0.2 {}
+T {1.0 pF on the dominant node with the mirror gates, against the pole that the 24 emitters of QB put on VB} 40 160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pnp_05v5.sym} 0 320 0 0 {name=QA model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
 C {lab_pin.sym} 20 290 0 1 {name=l19 lab=VA}
 C {lab_pin.sym} -20 320 0 0 {name=l20 lab=VSS}
 C {lab_pin.sym} 20 350 0 1 {name=l21 lab=VSS}
 T {unit emitter} 60 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pnp_05v5.sym} 0 440 0 0 {name=QB model=pnp_05v5_W3p40L3p40 m=8 spiceprefix=X}
+C {sky130_fd_pr/pnp_05v5.sym} 0 440 0 0 {name=QB model=pnp_05v5_W3p40L3p40 m=24 spiceprefix=X}
 C {lab_pin.sym} 20 410 0 1 {name=l22 lab=E2}
 C {lab_pin.sym} -20 440 0 0 {name=l23 lab=VSS}
 C {lab_pin.sym} 20 470 0 1 {name=l24 lab=VSS}
-T {eight units, so 54 mV of delta-Vbe at 27 C} 60 420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 560 0 0 {name=R1A W=1 L=682 model=res_high_po spiceprefix=X mult=1}
+T {24 units, so 82 mV of delta-Vbe at 27 C: a millivolt of amplifier offset moves the current by 1.1 % against 1.7 % with eight} 60 420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 560 0 0 {name=R1A W=1 L=568 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 530 0 1 {name=l25 lab=VA}
 C {lab_pin.sym} 0 590 0 1 {name=l26 lab=VSS}
 C {lab_pin.sym} -20 560 0 0 {name=l27 lab=VSS}
-T {Vbe / R1, 220 kohm} 40 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 680 0 0 {name=R1B W=1 L=668 model=res_high_po spiceprefix=X mult=1}
+T {Vbe / R1, 185 kohm} 40 540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 680 0 0 {name=R1B W=1 L=556 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 650 0 1 {name=l28 lab=VB}
 C {lab_pin.sym} 0 710 0 1 {name=l29 lab=VSS}
 C {lab_pin.sym} -20 680 0 0 {name=l30 lab=VSS}
 T {2 % short of R1A: with the diodes off VB sits below VA, so the loop always climbs} 40 660 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 800 0 0 {name=R0 W=1 L=35 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 800 0 0 {name=R0 W=1 L=62.4 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 770 0 1 {name=l31 lab=VB}
 C {lab_pin.sym} 0 830 0 1 {name=l32 lab=E2}
 C {lab_pin.sym} -20 800 0 0 {name=l33 lab=VSS}
-T {R1 / R0 is 18: the held core current then stays within 4 % from -40 to 85 C} 40 780 0 0 0.2 0.2 {}
+T {R1 / R0 is about 9, so the current is flat over temperature (within 0.1 % from -40 to 85 C at ss) and the trim code moves only with the resistor corner} 40 780 0 0 0.2 0.2 {}
 T {AMPLIFIER} 800 -420 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 -300 0 0 {name=MNA L=4 W=16 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -112,21 +112,21 @@ C {lab_pin.sym} 820 90 0 1 {name=l46 lab=VG}
 C {lab_pin.sym} 780 60 0 0 {name=l47 lab=LD}
 C {lab_pin.sym} 820 30 0 1 {name=l48 lab=VDD}
 C {lab_pin.sym} 820 60 0 1 {name=l49 lab=VDD}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 180 0 0 {name=MNT L=4 W=8 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 800 180 0 0 {name=MNT L=4 W=8 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 150 0 1 {name=l50 lab=TAIL}
 C {lab_pin.sym} 780 180 0 0 {name=l51 lab=G}
 C {lab_pin.sym} 820 210 0 1 {name=l52 lab=VSS}
 C {lab_pin.sym} 820 180 0 1 {name=l53 lab=VSS}
 T {tail from the output mirror, 8 uA for loop bandwidth} 860 160 0 0 0.2 0.2 {}
 T {OUTPUT MIRROR} 1600 -420 0 0 0.4 0.4 {}
-C {sky130_fd_pr/res_high_po.sym} 1600 -300 0 0 {name=RC W=1 L=60 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1600 -300 0 0 {name=RC W=1 L=13 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1600 -330 0 1 {name=l54 lab=TOP}
 C {lab_pin.sym} 1600 -270 0 1 {name=l55 lab=G}
 C {lab_pin.sym} 1580 -300 0 0 {name=l56 lab=VSS}
-T {drop of 0.15 V sets the cascode gates; it scales with R1, so the drop holds} 1640 -320 0 0 0.2 0.2 {}
+T {drop of about 35 mV puts the lvt cascode gates just above the nfet_01v8 mirror gates} 1640 -320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 -180 0 0 {name=MNIC L=0.5 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -135,15 +135,15 @@ C {lab_pin.sym} 1620 -210 0 1 {name=l57 lab=G}
 C {lab_pin.sym} 1580 -180 0 0 {name=l58 lab=TOP}
 C {lab_pin.sym} 1620 -150 0 1 {name=l59 lab=M1}
 C {lab_pin.sym} 1620 -180 0 1 {name=l60 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 -60 0 0 {name=MNI L=4 W=8 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1600 -60 0 0 {name=MNI L=4 W=8 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 -90 0 1 {name=l61 lab=M1}
 C {lab_pin.sym} 1580 -60 0 0 {name=l62 lab=G}
 C {lab_pin.sym} 1620 -30 0 1 {name=l63 lab=VSS}
 C {lab_pin.sym} 1620 -60 0 1 {name=l64 lab=VSS}
-T {lvt cascode mirror of 32 um2 units, 1.2 % sigma: IU can sit at 0.3 V at ss, -40 C and 1.62 V} 1660 -80 0 0 0.2 0.2 {}
+T {nfet_01v8 mirror of 32 um2 units, 0.8 % sigma against 1.2 % in lvt; the lvt cascodes keep the headroom, as IU can sit at 0.3 V at ss, -40 C and 1.62 V} 1660 -80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 60 0 0 {name=MNUC L=0.5 W=4 nf=1 mult=8
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -152,10 +152,10 @@ C {lab_pin.sym} 1620 30 0 1 {name=l65 lab=IU}
 C {lab_pin.sym} 1580 60 0 0 {name=l66 lab=TOP}
 C {lab_pin.sym} 1620 90 0 1 {name=l67 lab=MU}
 C {lab_pin.sym} 1620 60 0 1 {name=l68 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 180 0 0 {name=MNU L=4 W=8 nf=1 mult=8
+C {sky130_fd_pr/nfet_01v8.sym} 1600 180 0 0 {name=MNU L=4 W=8 nf=1 mult=8
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 150 0 1 {name=l69 lab=MU}
 C {lab_pin.sym} 1580 180 0 0 {name=l70 lab=G}
 C {lab_pin.sym} 1620 210 0 1 {name=l71 lab=VSS}
@@ -169,10 +169,10 @@ C {lab_pin.sym} 1620 270 0 1 {name=l73 lab=ICAS}
 C {lab_pin.sym} 1580 300 0 0 {name=l74 lab=TOP}
 C {lab_pin.sym} 1620 330 0 1 {name=l75 lab=MC}
 C {lab_pin.sym} 1620 300 0 1 {name=l76 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 420 0 0 {name=MNC L=4 W=8 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1600 420 0 0 {name=MNC L=4 W=8 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 390 0 1 {name=l77 lab=MC}
 C {lab_pin.sym} 1580 420 0 0 {name=l78 lab=G}
 C {lab_pin.sym} 1620 450 0 1 {name=l79 lab=VSS}
@@ -215,7 +215,7 @@ C {lab_pin.sym} 2380 -660 0 0 {name=l94 lab=VA}
 C {lab_pin.sym} 2420 -630 0 1 {name=l95 lab=SV}
 C {lab_pin.sym} 2420 -660 0 1 {name=l96 lab=VSS}
 T {and only once VA is near Vbe: with the diodes off, the amplifier inputs sit near 0.3 V and it can rest there} 2460 -680 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 -60 0 0 {name=MSH L=0.15 W=2 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 2400 -60 0 0 {name=MSH L=0.5 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -223,7 +223,7 @@ C {lab_pin.sym} 2420 -30 0 1 {name=l97 lab=SW}
 C {lab_pin.sym} 2380 -60 0 0 {name=l98 lab=R1}
 C {lab_pin.sym} 2420 -90 0 1 {name=l99 lab=VDD}
 C {lab_pin.sym} 2420 -60 0 1 {name=l100 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 60 0 0 {name=MPST L=2 W=8 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 60 0 0 {name=MPST L=2 W=24 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -231,12 +231,12 @@ C {lab_pin.sym} 2420 90 0 1 {name=l101 lab=VG}
 C {lab_pin.sym} 2380 60 0 0 {name=l102 lab=VG}
 C {lab_pin.sym} 2420 30 0 1 {name=l103 lab=SW}
 C {lab_pin.sym} 2420 60 0 1 {name=l104 lab=VDD}
-T {while S is high, MPST and RST hold VG near its final level, so the start has little overshoot; kept small, as its gate loads VG} 2460 40 0 0 0.2 0.2 {}
+T {while S is high, MPST and RST hold VG near its final level: MPST has six times the W/L of MPA at about six times its current} 2460 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2400 180 0 0 {name=RST W=1 L=48 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2400 150 0 1 {name=l105 lab=VG}
 C {lab_pin.sym} 2400 210 0 1 {name=l106 lab=Q}
 C {lab_pin.sym} 2380 180 0 0 {name=l107 lab=VSS}
-T {16 kohm, about 60 uA in MPST during the start only} 2440 160 0 0 0.2 0.2 {}
+T {16 kohm, about 45 uA in MPST during the start only} 2440 160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2400 300 0 0 {name=MSA L=0.15 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -254,6 +254,16 @@ C {lab_pin.sym} 2380 420 0 0 {name=l113 lab=EN}
 C {lab_pin.sym} 2420 450 0 1 {name=l114 lab=VSS}
 C {lab_pin.sym} 2420 420 0 1 {name=l115 lab=VSS}
 T {in series, so S high at EN low draws nothing} 2460 400 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 540 0 0 {name=MPJ L=4 W=8 nf=1 mult=3
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2420 570 0 1 {name=l157 lab=TOP}
+C {lab_pin.sym} 2380 540 0 0 {name=l158 lab=VG}
+C {lab_pin.sym} 2420 510 0 1 {name=l159 lab=SW}
+C {lab_pin.sym} 2420 540 0 1 {name=l160 lab=VDD}
+T {three more copies of MPO during the start only, so the 3 pF of output mirror gates charge four times faster} 2460 520 0 0 0.2 0.2 {}
+T {L = 0.5 keeps the off current that reaches VG and TOP through SW after the start small at ff and 85 C} 2460 -80 0 0 0.2 0.2 {}
 T {READY} 3200 -420 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3200 -300 0 0 {name=MR1P L=0.15 W=0.84 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -271,14 +281,14 @@ C {lab_pin.sym} 3220 -210 0 1 {name=l120 lab=R1}
 C {lab_pin.sym} 3180 -180 0 0 {name=l121 lab=S}
 C {lab_pin.sym} 3220 -150 0 1 {name=l122 lab=VSS}
 C {lab_pin.sym} 3220 -180 0 1 {name=l123 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 3200 -60 0 0 {name=RD W=0.35 L=200 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 3200 -60 0 0 {name=RD W=0.35 L=60 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 3200 -90 0 1 {name=l124 lab=R1}
 C {lab_pin.sym} 3200 -30 0 1 {name=l125 lab=RC}
 C {lab_pin.sym} 3180 -60 0 0 {name=l126 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3200 60 0 0 {name=CD model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 C {lab_pin.sym} 3200 30 0 1 {name=l127 lab=RC}
 C {lab_pin.sym} 3200 90 0 1 {name=l128 lab=VSS}
-T {200 kohm and 0.2 pF delay the flag about 25 ns past the release, which covers the last 10 %} 3240 40 0 0 0.2 0.2 {}
+T {56 kohm and 0.2 pF delay the flag a few ns past the release; the one-shot that READY starts outlasts the settling of IU} 3240 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3200 180 0 0 {name=MRC L=0.15 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

@@ -129,11 +129,11 @@ C {lab_pin.sym} 420 470 0 1 {name=l53 lab=trigger}
 C {lab_pin.sym} 420 530 0 1 {name=l54 lab=VSS}
 C {lab_pin.sym} 380 500 0 0 {name=l55 lab=trigger_n}
 C {lab_pin.sym} 420 500 0 1 {name=l56 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 600 400 0 0 {name=RT W=0.35 L=76 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 600 400 0 0 {name=RT W=0.35 L=66 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 600 370 0 1 {name=l57 lab=trigger}
 C {lab_pin.sym} 600 430 0 1 {name=l58 lab=timing}
 C {lab_pin.sym} 580 400 0 0 {name=l59 lab=VSS}
-T {about 60 kohm, with CT the release comes 69 to 130 ns after READY over corners} 660 380 0 0 0.25 0.25 {}
+T {about 67 kohm, with CT the release comes 66 to 112 ns after READY over the corners and crossings} 660 380 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 800 400 0 0 {name=CT model=cap_mim_m3_1 W=31.6 L=31.6 MF=1 spiceprefix=X}
 C {lab_pin.sym} 800 370 0 1 {name=l60 lab=timing}
 C {lab_pin.sym} 800 430 0 1 {name=l61 lab=VSS}
