@@ -14,7 +14,7 @@ VDD ?=
 TEMP ?=
 IREF ?= 100u
 
-.PHONY: build sim trim test tcltest logic-test layout model datasheet clean
+.PHONY: build sim trim crossings test tcltest logic-test layout model datasheet clean
 
 # BUILD
 
@@ -55,6 +55,14 @@ sim: build
 trim: build
 	signoff sim signoff/lna.toml dac_sweep --corner tt --at iref=$(IREF) --out build/signoff/trim-sweep
 	signoff sim signoff/lna.toml trim --corner tt --at iref=$(IREF) --out build/signoff/trim
+
+# CROSSINGS
+# Each block's shortest bench at the crossings of the operating range, then the
+# DC code over 30 mismatch samples at every corner and crossing, three ngspice
+# runs at a time. Outside CI; the logs stay in build/crossings.
+
+crossings: build
+	tclsh scripts/crossings.tcl
 
 # TESTS
 

@@ -1,0 +1,98 @@
+#!/usr/bin/env tclsh
+# The locked corners cannot take more entries, so the crossings go into a
+# configuration under build/ that includes signoff/lna.toml. CI never reads it.
+
+namespace eval crossings {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+
+    # CROSSINGS OF THE OPERATING RANGE
+    # Slow and cold with res and cap high is the locked ss_cold.
+    variable corners {
+        ss_cold_rlow  {process ss vdd 1.62 temp -40 res low  cap low}
+        ff_hot_lowvdd {process ff vdd 1.62 temp 85  res low  cap low}
+        ff_cold_rhigh {process ff vdd 1.98 temp -40 res high cap high}
+        ff_hot_rhigh  {process ff vdd 1.98 temp 85  res high cap high}
+        ss_hot_rlow   {process ss vdd 1.62 temp 85  res low  cap low}
+    }
+
+    # SHORTEST BENCH OF EACH BLOCK
+    # RF path, lna_ref, lna_dac with the mirror, lna_comp, lna_wake, power-down
+    variable benches {ac noise stability startup refloop dac_sweep comp_check wakeup powerdown}
+
+    # The code's spread is taken at the locked corners and at every crossing.
+    variable mismatch_corners {tt ss_cold ss_hot ff_hot ss_cold_rlow ff_hot_lowvdd ff_cold_rhigh ff_hot_rhigh ss_hot_rlow}
+    variable samples 30
+}
+
+proc crossings::toml {} {
+    variable corners
+    variable samples
+    set text "include = \"signoff/lna.toml\"\n"
+    foreach {name values} $corners {
+        dict with values {}
+        append text "\n\[\[corner\]\]\nname = \"$name\"\nprocess = \"$process\"\nvdd = $vdd\ntemp = $temp\n"
+        append text "res = \"$res\"\ncap = \"$cap\"\nparams = { vddd = $vdd }\n"
+    }
+    append text "\n\[\[spec\]\]\nname = \"code_range\"\nfigure = \"dac_code.code_fit\"\nmin = 1\nmax = 30\n"
+    append text "samples = $samples\nstatistic = \"3sigma\"\n"
+    append text "about = \"DC code for 100 uA, mean and three sigma over the mismatch samples, within the DAC's 1 to 30\"\n"
+    return $text
+}
+
+proc crossings::run {log arguments} {
+    set channel [open $log w]
+    puts $channel "signoff sim [join $arguments]"
+    close $channel
+    if {[catch {exec signoff sim {*}$arguments 2>@1 | tee -a $log >@stdout} message]} {
+        puts stderr $message
+        return 1
+    }
+    return 0
+}
+
+proc crossings::main {arguments} {
+    variable root
+    variable benches
+    variable corners
+    variable mismatch_corners
+
+    set jobs 3
+    set steps {benches mismatch}
+    if {[llength $arguments]} {
+        set steps $arguments
+    }
+    foreach step $steps {
+        if {$step ni {benches mismatch}} {
+            return -code error "unknown step $step (known: benches mismatch)"
+        }
+    }
+
+    cd $root
+    set folder [file join build crossings]
+    file mkdir $folder
+    set config [file join $folder lna_crossings.toml]
+    set channel [open $config w]
+    puts -nonewline $channel [crossings::toml]
+    close $channel
+
+    set failed 0
+    if {"benches" in $steps} {
+        set names [join [dict keys $corners] ,]
+        incr failed [crossings::run [file join $folder benches.log] \
+            [list $config {*}$benches --corner $names -j $jobs --out [file join $folder benches]]]
+    }
+    if {"mismatch" in $steps} {
+        incr failed [crossings::run [file join $folder mismatch.log] \
+            [list $config dac_code --corner [join $mismatch_corners ,] -j $jobs --out [file join $folder mismatch]]]
+    }
+    if {$failed} {
+        return -code error "a signoff sim run failed; see the logs in $folder"
+    }
+}
+
+if {[info exists ::argv0] && [file tail $::argv0] eq "crossings.tcl"} {
+    if {[catch {crossings::main $::argv} message]} {
+        puts stderr "crossings: $message"
+        exit 1
+    }
+}
