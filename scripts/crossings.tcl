@@ -43,7 +43,7 @@ proc crossings::run {log arguments} {
     set channel [open $log w]
     puts $channel "signoff sim [join $arguments]"
     close $channel
-    if {[catch {exec signoff sim {*}$arguments 2>@1 | tee -a $log >@stdout} message]} {
+    if {[catch {exec signoff sim {*}$arguments |& tee -a $log >@stdout} message]} {
         puts stderr $message
         return 1
     }
