@@ -14,7 +14,7 @@ VDD ?=
 TEMP ?=
 IREF ?= 100u
 
-.PHONY: build sim trim mismatch test tcltest logic-test layout model datasheet clean
+.PHONY: build sim trim mismatch crossings test tcltest logic-test layout model datasheet clean
 
 # BUILD
 
@@ -88,6 +88,14 @@ mismatch: build
 	@mkdir -p build
 	signoff sim signoff/lna.toml trim --corner $(MISMATCH_CORNERS) --samples $(MISMATCH_SAMPLES) --out build/mismatch > build/mismatch.log 2>&1 || true
 	tclsh scripts/mismatch.tcl build/mismatch -corners $(MISMATCH_CORNERS) -samples $(MISMATCH_SAMPLES) | tee build/mismatch/summary.txt; exit $${PIPESTATUS[0]}
+
+# CROSSINGS
+# Each block's shortest bench at the crossings of the operating range, then the
+# DC code over 30 mismatch samples at every corner and crossing, three ngspice
+# runs at a time. Outside CI; the logs stay in build/crossings.
+
+crossings: build
+	tclsh scripts/crossings.tcl
 
 # TESTS
 
