@@ -13,8 +13,10 @@ rs src in 50
 xlg in rfin gate_coil
 cmix rfout 0 50f
 
+* The logic holds still here (no TRIM_CLK edge, TRIM_START low, CODE_LOAD high), so kit buffers
+* drive its held outputs in place of its transistors.
 xdut vdd vddd 0 rfin rfout en iref trim_clk trim_start rst_n code_load ci0 ci1 ci2 ci3 ci4
-+ code0 code1 code2 code3 code4 trim_done trim_fail lna_top
++ code0 code1 code2 code3 code4 trim_done trim_fail lna_top_held
 
 * The DAC adds two units of the diode's current a code, so the core current is a
 * straight line in the code, and two operating points place the target on it.

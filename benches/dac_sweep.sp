@@ -13,8 +13,10 @@ rs src in 50
 xlg in rfin gate_coil
 cmix rfout 0 50f
 
+* The logic holds still here (no TRIM_CLK edge, TRIM_START low, CODE_LOAD high), so kit buffers
+* drive its held outputs in place of its transistors.
 xdut vdd vddd 0 rfin rfout en iref trim_clk trim_start rst_n code_load ci0 ci1 ci2 ci3 ci4
-+ code0 code1 code2 code3 code4 trim_done trim_fail lna_top
++ code0 code1 code2 code3 code4 trim_done trim_fail lna_top_held
 
 * The search compares Ms with 2 x IREF, and M1 is ten times Ms, so the code that
 * a search should find is the one whose core current lies nearest 20 x IREF.

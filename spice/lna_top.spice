@@ -13,7 +13,7 @@ xtrim VDDD VSS TRIM_CLK RST_N EN TRIM_START CMP CODE_IN0 CODE_IN1 CODE_IN2 CODE_
 .ends lna_top
 
 * TOP LEVEL WITH THE LOGIC HELD
-* For the benches in which the trim logic holds still (no TRIM_CLK, RST_N low, CODE_LOAD
+* For the benches in which the trim logic holds still (no TRIM_CLK edge, TRIM_START low, CODE_LOAD
 * high). Its 1234 transistors took about 90 % of such a run (wakeup at tt: 10.6 minutes
 * against 1.1 minutes with kit buffers in its place, and the same wake time), so
 * lna_trim_held drives the held code and the idle levels through kit buffers instead.
