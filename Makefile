@@ -76,26 +76,30 @@ trim: build
 	tclsh scripts/trim.tcl $$records -outcome 1
 
 # MISMATCH
-# The trim bench's search over many samples, outside CI. MISMATCH_CORNERS and
-# MISMATCH_SAMPLES narrow it. signoff's verdict stays in the log, and the summary
+# The trim bench's search over many samples, outside CI, JOBS ngspice runs at a
+# time. MISMATCH_CORNERS and MISMATCH_SAMPLES narrow it. signoff's verdict stays in the log, and the summary
 # fails on a sample past 5 %, a TRIM_FAIL, a missing sample or a code range whose
 # three sigma leaves 1 to 30.
 MISMATCH_CORNERS ?= tt,ss_cold,ff_hot
 MISMATCH_SAMPLES ?= 100
+JOBS ?= 4
 
 mismatch: build
 	@rm -rf build/mismatch
 	@mkdir -p build
-	signoff sim signoff/lna.toml trim --corner $(MISMATCH_CORNERS) --samples $(MISMATCH_SAMPLES) --out build/mismatch > build/mismatch.log 2>&1 || true
+	signoff sim signoff/lna.toml trim --corner $(MISMATCH_CORNERS) --samples $(MISMATCH_SAMPLES) -j $(JOBS) --out build/mismatch > build/mismatch.log 2>&1 || true
 	tclsh scripts/mismatch.tcl build/mismatch -corners $(MISMATCH_CORNERS) -samples $(MISMATCH_SAMPLES) | tee build/mismatch/summary.txt; exit $${PIPESTATUS[0]}
 
 # CROSSINGS
 # Each block's shortest bench at the crossings of the operating range, then the
-# DC code over 30 mismatch samples at every corner and crossing, three ngspice
-# runs at a time. Outside CI; the logs stay in build/crossings.
+# DC code over 30 mismatch samples at every corner and crossing, JOBS ngspice
+# runs at a time. Outside CI; the logs stay in build/crossings. CROSSINGS (names of
+# crossings, comma-separated) and CROSSINGS_SAMPLES narrow it.
+CROSSINGS ?= all
+CROSSINGS_SAMPLES ?= 30
 
 crossings: build
-	tclsh scripts/crossings.tcl
+	tclsh scripts/crossings.tcl -j $(JOBS) -crossings $(CROSSINGS) -samples $(CROSSINGS_SAMPLES)
 
 # TESTS
 

@@ -24,9 +24,8 @@ namespace eval crossings {
     variable samples 30
 }
 
-proc crossings::toml {} {
+proc crossings::toml {samples} {
     variable corners
-    variable samples
     set text "include = \"signoff/lna.toml\"\n"
     foreach {name values} $corners {
         dict with values {}
@@ -55,16 +54,50 @@ proc crossings::main {arguments} {
     variable benches
     variable corners
     variable mismatch_corners
+    variable samples
 
+    # OPTIONS
+    # -j runs, -crossings names (comma-separated, or all), -samples count, then
+    # the steps (benches, mismatch; both by default).
     set jobs 3
-    set steps {benches mismatch}
-    if {[llength $arguments]} {
-        set steps $arguments
-    }
-    foreach step $steps {
-        if {$step ni {benches mismatch}} {
-            return -code error "unknown step $step (known: benches mismatch)"
+    set names [dict keys $corners]
+    set steps {}
+    while {[llength $arguments]} {
+        set arguments [lassign $arguments option]
+        switch -- $option {
+            -j {
+                set arguments [lassign $arguments jobs]
+                if {![string is integer -strict $jobs] || $jobs < 1} {
+                    return -code error "-j takes a count, not '$jobs'"
+                }
+            }
+            -crossings {
+                set arguments [lassign $arguments list]
+                if {$list ne "all"} {
+                    set names [split $list ,]
+                    foreach name $names {
+                        if {![dict exists $corners $name]} {
+                            return -code error "unknown crossing '$name' (known: [join [dict keys $corners] {, }])"
+                        }
+                    }
+                }
+            }
+            -samples {
+                set arguments [lassign $arguments samples]
+                if {![string is integer -strict $samples] || $samples < 2} {
+                    return -code error "-samples takes a count of at least 2, not '$samples'"
+                }
+            }
+            benches - mismatch {
+                lappend steps $option
+            }
+            default {
+                return -code error "unknown option or step '$option' (steps: benches mismatch)"
+            }
         }
+    }
+    if {![llength $steps]} {
+        set steps {benches mismatch}
     }
 
     cd $root
@@ -72,18 +105,25 @@ proc crossings::main {arguments} {
     file mkdir $folder
     set config [file join $folder lna_crossings.toml]
     set channel [open $config w]
-    puts -nonewline $channel [crossings::toml]
+    puts -nonewline $channel [crossings::toml $samples]
     close $channel
+
+    # The locked corners come first in the code's spread; the crossings follow.
+    set spread {}
+    foreach name $mismatch_corners {
+        if {![dict exists $corners $name] || $name in $names} {
+            lappend spread $name
+        }
+    }
 
     set failed 0
     if {"benches" in $steps} {
-        set names [join [dict keys $corners] ,]
         incr failed [crossings::run [file join $folder benches.log] \
-            [list $config {*}$benches --corner $names -j $jobs --out [file join $folder benches]]]
+            [list $config {*}$benches --corner [join $names ,] -j $jobs --out [file join $folder benches]]]
     }
     if {"mismatch" in $steps} {
         incr failed [crossings::run [file join $folder mismatch.log] \
-            [list $config dac_code --corner [join $mismatch_corners ,] -j $jobs --out [file join $folder mismatch]]]
+            [list $config dac_code --corner [join $spread ,] -j $jobs --out [file join $folder mismatch]]]
     }
     if {$failed} {
         return -code error "a signoff sim run failed; see the logs in $folder"
