@@ -94,12 +94,13 @@ mismatch: build
 # Each block's shortest bench at the crossings of the operating range, then the
 # DC code over 30 mismatch samples at every corner and crossing, JOBS ngspice
 # runs at a time. Outside CI; the logs stay in build/crossings. CROSSINGS (names of
-# crossings, comma-separated) and CROSSINGS_SAMPLES narrow it.
+# crossings, comma-separated), CROSSINGS_BENCHES and CROSSINGS_SAMPLES narrow it.
 CROSSINGS ?= all
+CROSSINGS_BENCHES ?= all
 CROSSINGS_SAMPLES ?= 30
 
 crossings: build
-	tclsh scripts/crossings.tcl -j $(JOBS) -crossings $(CROSSINGS) -samples $(CROSSINGS_SAMPLES)
+	tclsh scripts/crossings.tcl -j $(JOBS) -crossings $(CROSSINGS) -benches $(CROSSINGS_BENCHES) -samples $(CROSSINGS_SAMPLES)
 
 # TESTS
 

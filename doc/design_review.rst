@@ -242,14 +242,28 @@ the design, and every fix is in it. No limit was eased.
        of 25.4 and a sigma of 2.57 codes at ss_cold, so the mean plus three
        sigma was 33.1, past the DAC, and one sample in 30 ended with
        TRIM_FAIL.
-     - FIX
-     - ``make mismatch`` and ``make crossings``, recorded in
-       ``doc/mismatch.rst`` and ``doc/crossings.rst``
+     - lna_ref's current is made flat over temperature (R1 / R0 about 9,
+       within 0.1 % from -40 to 85 C at ss), so the code moves with the
+       resistor corner alone. QB has 24 emitters against 8, so delta-Vbe is
+       82 mV and a millivolt of amplifier offset moves the current by 1.1 %
+       against 1.7 %. The output mirror is nfet_01v8 of 32 um2 units (0.8 %
+       sigma against 1.2 % in lvt), with lvt cascodes for the headroom.
+     - ``dac_code`` bench over 30 mismatch samples at every corner and
+       crossing (``make crossings``), and the trim bench over 100 samples
+       (``make mismatch``), recorded in ``doc/crossings.rst`` and
+       ``doc/mismatch.rst``
    * - DR22
      - serious
      - The wakeup bench measured the wake after a 40 ns EN-low pulse only.
        From a settled power-down the gain reached 1 dB at 262 ns at ss_hot,
        against the 244 ns reported.
-     - FIX
+     - The wakeup bench measures both cases and prints the worse as
+       settle_ns. lna_ref's start-up charges the 3 pF of output mirror gates
+       through three more copies of MPO while it runs, READY follows the
+       release within a few ns, and the one-shot that closes the fast-start
+       switch lasts 66 to 112 ns over the corners and crossings. Worst wake on
+       the extracted core 154.4 ns at ss_cold (signoff sim of the wakeup bench
+       at the four corners, 2026-12-25).
      - ``wakeup`` bench at every corner, which measures both cases and
-       reports the worse
+       reports the worse; the wakeup bench at the crossings in
+       ``doc/crossings.rst``

@@ -206,3 +206,53 @@ netgen's match with property errors
 
 netgen prints "Circuits match uniquely" even where device properties differ,
 so ``make layout`` also fails on "Property errors".
+
+Clock kick at the comparator's inputs
+-------------------------------------
+
+With 0.5 pF gate filters at lna_comp's inputs, the LATCH edge kicked both
+inputs by about 200 mV of common mode. The SNS node behind Rs1 is soft and
+the IREF pin with its 30 pF is stiff, so the kick reached them unequally and
+turned a 1 % input around at ss with res low (comp_check bench). The filters
+are now 2 pF (7.4 kohm and 31.6 x 31.6 um MIM, 15 ns), which the 16 settle
+clocks and the 100 ns clock cover.
+
+Reference spread over the corners
+---------------------------------
+
+The first reference had R1 / R0 of 18, so its current fell with temperature
+and moved with the resistor corner, and the code for 100 uA sat at 25.4 on
+average at ss_cold with a sigma of 2.57 codes over 30 samples (dac_sweep
+bench): the mean plus three sigma was 33.1, past the DAC, and one sample in 30
+needed code 31. R1 / R0 is now about 9, which makes the current flat over
+temperature, so the code moves with the resistor corner alone; QB has 24
+emitters, so an amplifier offset of a millivolt moves the current by 1.1 %
+against 1.7 %; and the output mirror is nfet_01v8 with 0.8 % sigma against
+1.2 % in lvt. The code's spread over the corners and crossings is in the
+crossings record.
+
+Wake from a settled power-down
+------------------------------
+
+The wakeup bench measured the wake only after a 40 ns EN-low pulse, when the
+3 pF of lna_ref's output mirror gates had not yet discharged. From a settled
+power-down the gain reached 1 dB at 262 ns at ss_hot, against 244 ns after the
+pulse. lna_ref's start-up now charges those gates through three more copies
+of MPO while it runs, READY follows the release within a few ns, and the
+one-shot lasts 66 to 112 ns. The bench measures both cases and reports the
+worse; the worst on the extracted core is 154.4 ns at ss_cold (signoff sim of
+the wakeup bench at the four corners, 2026-12-25).
+
+System code one off at ff_hot
+-----------------------------
+
+The CI run of the sign-off on the drawn core with the first reference found
+the logic's search one code from the DC search at ff_hot (system_code row,
+1 against at most 0), while the other corners agreed. The CI log gives the
+distance alone, not the margin of each trial, so the cause was not traced in
+that run. With the reworked reference and the
+2 pF comparator filters, the two searches agree at all four corners; the
+closest trial at ff_hot (code 6) sits 0.33 mV, about 0.08 % of the sense
+drop, from its boundary (signoff sim of the system bench at the four corners,
+2026-12-25), so the row remains the one most exposed to the comparator's
+resolution, listed in signoff/pending.

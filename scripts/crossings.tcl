@@ -57,8 +57,9 @@ proc crossings::main {arguments} {
     variable samples
 
     # OPTIONS
-    # -j runs, -crossings names (comma-separated, or all), -samples count, then
-    # the steps (benches, mismatch; both by default).
+    # -j runs, -crossings names (comma-separated, or all), -benches names
+    # (comma-separated, or all), -samples count, then the steps (benches,
+    # mismatch; both by default).
     set jobs 3
     set names [dict keys $corners]
     set steps {}
@@ -80,6 +81,17 @@ proc crossings::main {arguments} {
                             return -code error "unknown crossing '$name' (known: [join [dict keys $corners] {, }])"
                         }
                     }
+                }
+            }
+            -benches {
+                set arguments [lassign $arguments list]
+                if {$list ne "all"} {
+                    foreach name [split $list ,] {
+                        if {$name ni $benches} {
+                            return -code error "unknown bench '$name' (known: [join $benches {, }])"
+                        }
+                    }
+                    set benches [split $list ,]
                 }
             }
             -samples {

@@ -43,23 +43,27 @@ foreach line [split [read $channel] \n] {
 }
 close $channel
 
+# NARROWING
+# make mismatch and make crossings run for an hour or more at full size, outside CI.
+# Here each runs through the same steps at its smallest size, through the narrowing
+# variables that the Makefile gives, unless the README's command sets them itself.
+set narrowing {
+  mismatch {MISMATCH_CORNERS=tt MISMATCH_SAMPLES=2 JOBS=2}
+  crossings {CROSSINGS=ff_cold_rhigh CROSSINGS_BENCHES=ac CROSSINGS_SAMPLES=2 JOBS=8}
+}
+
 # RUNS
-# make test is the command that runs this test, so it is not started again here.
+# make build and make layout make what the others read, so they run first, one
+# after the other. The rest run side by side, each into its own folder under
+# build/. make test is the command that runs this test, so it is not started
+# again here.
 set logs [file join $root build commands]
 file mkdir $logs
-set failed 0
-set index 0
 cd $root
-foreach command $commands {
-  incr index
-  if {$command eq "make test"} {
-    puts "commands: $command runs this test"
-    continue
-  }
+
+proc finish {index command status seconds} {
+  global failed pending logs
   set log [file join $logs $index.log]
-  set start [clock milliseconds]
-  set status [catch {exec {*}$command >& $log} message]
-  set seconds [expr {([clock milliseconds] - $start) / 1000}]
   set channel [open $log]
   set output [read $channel]
   close $channel
@@ -73,6 +77,53 @@ foreach command $commands {
     puts [join [lrange [split [string trimright $output] \n] end-15 end] \n]
     incr failed
   }
+}
+
+proc started {index command channel log start} {
+  global running
+  puts -nonewline $log [read $channel]
+  if {![eof $channel]} {
+    return
+  }
+  close $log
+  fconfigure $channel -blocking 1
+  set status [catch {close $channel}]
+  finish $index $command $status [expr {([clock milliseconds] - $start) / 1000}]
+  incr running -1
+}
+
+set failed 0
+set running 0
+set index 0
+set later {}
+foreach command $commands {
+  incr index
+  if {$command eq "make test"} {
+    puts "commands: $command runs this test"
+    continue
+  }
+  set target [lindex $command 1]
+  if {[dict exists $narrowing $target] && ![string match *=* $command]} {
+    set command "$command [dict get $narrowing $target]"
+    puts "commands: narrowed to $command"
+  }
+  if {$target in {build layout}} {
+    set start [clock milliseconds]
+    set status [catch {exec {*}$command >& [file join $logs $index.log]}]
+    finish $index $command $status [expr {([clock milliseconds] - $start) / 1000}]
+  } else {
+    lappend later $index $command
+  }
+}
+foreach {index command} $later {
+  set log [open [file join $logs $index.log] w]
+  set channel [open "|$command 2>@1" r]
+  fconfigure $channel -blocking 0
+  fileevent $channel readable [list started $index $command $channel $log [clock milliseconds]]
+  incr running
+}
+while {$running > 0} {
+  vwait running
 }
 puts "commands: [llength $commands] commands, $failed failed"
 exit [expr {$failed > 0}]

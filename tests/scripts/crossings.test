@@ -41,4 +41,8 @@ test crossings-8 {a job count must be a count} -body {
     crossings::main {-j many}
 } -returnCodes error -result {-j takes a count, not 'many'}
 
+test crossings-9 {an unknown bench is refused before anything runs} -body {
+    crossings::main {-benches ac,trim}
+} -returnCodes error -result {unknown bench 'trim' (known: ac, noise, stability, startup, refloop, dac_sweep, comp_check, wakeup, powerdown)}
+
 cleanupTests

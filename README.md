@@ -134,8 +134,13 @@ signed off, and a SIGNOFF OPEN run has items still listed in `signoff/pending`.
 | command | what it does |
 |---|---|
 | `make build` | netlists from xschem, logic synthesis with Yosys, and its SPICE on the kit's cells |
-| `make sim CORNER=ss VDD=1.62 TEMP=-40` | ac, noise and wakeup benches at one corner |
+| `make sim CORNER=ss VDD=1.62 TEMP=-40` | ac, noise and wakeup benches at one corner (CORNER tt, ss or ff; VDD and TEMP move it) |
 | `make trim IREF=100u` | one search at tt on typical devices on the trim bench, printing the code, TRIM_DONE, TRIM_FAIL and the core current; it exits non-zero only where the search failed |
-| `make test` | the test command: builds, runs the tcltest and Icarus tests, then `signoff run` on every configuration in `signoff/` |
+| `make layout` | draws lna_core, runs Magic's full DRC, the kit's KLayout deck, netgen LVS and the extraction, all into build/layout |
+| `make mismatch` | the trim bench over 100 mismatch samples at tt, ss_cold and ff_hot, outside CI, with a summary in build/mismatch/summary.txt (MISMATCH_CORNERS, MISMATCH_SAMPLES and JOBS narrow it) |
+| `make crossings` | each block's shortest bench at the five crossings, then the DC code over 30 mismatch samples at every corner and crossing, outside CI, into build/crossings (CROSSINGS, CROSSINGS_BENCHES, CROSSINGS_SAMPLES and JOBS narrow it) |
+| `make model` | not built yet: stops with a message (signoff/pending) |
+| `make datasheet` | not built yet: stops with a message (signoff/pending) |
+| `make test` | the test command: builds, runs the tcltest, Icarus and layout checks, tries every command of this table (make mismatch and make crossings narrowed to two samples), then `signoff run` on every configuration in `signoff/` |
 
 CI runs `.ci/run`, which installs what it uses and calls `make test`.
