@@ -49,6 +49,151 @@ proc crossings::run {log arguments} {
     return 0
 }
 
+# REPORT
+# Reads a finished run (build/crossings) and prints its figures as reStructuredText
+# tables: every row of the benches at each crossing, the figures that no row judges,
+# and the DC code's spread over the mismatch samples at each corner and crossing.
+
+proc crossings::figures {path names} {
+    set figures [dict create]
+    if {![file exists $path]} {
+        return $figures
+    }
+    set channel [open $path]
+    foreach line [split [read $channel] \n] {
+        if {[regexp {^([a-z_0-9]+)\s*=\s*(\S+)$} $line -> name value] && $name in $names
+                && [string is double -strict $value]} {
+            dict set figures $name $value
+        }
+    }
+    close $channel
+    return $figures
+}
+
+proc crossings::values {path} {
+    if {![file exists $path]} {
+        return -code error "$path: no such file; the benches step did not finish"
+    }
+    set channel [open $path]
+    set lines [split [string trim [read $channel]] \n]
+    close $channel
+    if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
+        return -code error "$path: unknown header '[lindex $lines 0]'"
+    }
+    set values [dict create]
+    foreach line [lrange $lines 1 end] {
+        set fields [split $line ,]
+        if {[llength $fields] != 5} {
+            return -code error "$path: unparsed line '$line'"
+        }
+        lassign $fields row where value unit netlist
+        dict set values $row $where [list $value $unit $netlist]
+    }
+    return $values
+}
+
+proc crossings::statistics {values} {
+    set count [llength $values]
+    set mean [expr {[tcl::mathop::+ {*}$values] / double($count)}]
+    set sum 0.0
+    foreach value $values {
+        set sum [expr {$sum + ($value - $mean) ** 2}]
+    }
+    set sigma [expr {$count > 1 ? sqrt($sum / ($count - 1)) : 0.0}]
+    return [list $count $mean $sigma [tcl::mathfunc::min {*}$values] [tcl::mathfunc::max {*}$values]]
+}
+
+proc crossings::table {header rows} {
+    set lines [list ".. list-table::" "   :header-rows: 1" ""]
+    foreach row [linsert $rows 0 $header] {
+        set first 1
+        foreach cell $row {
+            lappend lines [expr {$first ? "   * - $cell" : "     - $cell"}]
+            set first 0
+        }
+    }
+    return [join $lines \n]
+}
+
+proc crossings::report {folder names spread} {
+    variable benches
+    set text ""
+
+    # Rows of the specification and the project at each crossing.
+    set values [crossings::values [file join $folder benches spec values.csv]]
+    set rows {}
+    dict for {row wheres} $values {
+        set line [list $row]
+        set unit ""
+        foreach name $names {
+            if {[dict exists $wheres $name]} {
+                lassign [dict get $wheres $name] value unit netlist
+                lappend line $value
+            } else {
+                lappend line "not run"
+            }
+        }
+        lappend rows [linsert $line 1 $unit]
+    }
+    append text [crossings::table [list row unit {*}$names] $rows] \n\n
+
+    # Figures that no row judges, from the run logs.
+    set extra {
+        ac dc_code {DC code for 100 uA, typical devices}
+        startup ready_ns {READY after EN, ns}
+        wakeup settle_settled_ns {wake from a settled power-down, ns}
+        wakeup settle_pulse_ns {wake after the short EN-low pulse, ns}
+        comp_check wrong_decisions {wrong decisions of eight at 1 %}
+        dac_sweep sweep_code {code nearest 2.0 mA in the DAC sweep}
+    }
+    set rows {}
+    foreach {bench name about} $extra {
+        if {$bench ni $benches} {
+            continue
+        }
+        set line [list $about]
+        foreach corner $names {
+            set figures [crossings::figures [file join $folder benches spec $bench $corner run.log] $name]
+            if {![dict size $figures]} {
+                set figures [crossings::figures [file join $folder benches spec $bench $corner post.log] $name]
+            }
+            lappend line [expr {[dict exists $figures $name] ? [dict get $figures $name] : "missing"}]
+        }
+        lappend rows $line
+    }
+    append text [crossings::table [list figure {*}$names] $rows] \n\n
+
+    # The DC code over the mismatch samples, and the operating points that needed
+    # more than gmin stepping.
+    set rows {}
+    foreach corner $spread {
+        set codes {}
+        set hard 0
+        set logs [lsort -dictionary [glob -nocomplain [file join $folder mismatch spec dac_code ${corner}_sample_* run.log]]]
+        foreach log $logs {
+            set figures [crossings::figures $log code_fit]
+            if {![dict exists $figures code_fit]} {
+                return -code error "$log: no code_fit"
+            }
+            lappend codes [dict get $figures code_fit]
+            set channel [open $log]
+            if {[regexp -nocase {source stepping|transient op|gmin stepping failed} [read $channel]]} {
+                incr hard
+            }
+            close $channel
+        }
+        if {![llength $codes]} {
+            return -code error "no dac_code samples of $corner under $folder/mismatch"
+        }
+        lassign [crossings::statistics $codes] count mean sigma least greatest
+        lappend rows [list $corner $count [format %.2f $mean] [format %.2f $sigma] \
+            [format "%.2f to %.2f" $least $greatest] \
+            [format "%.2f to %.2f" [expr {$mean - 3 * $sigma}] [expr {$mean + 3 * $sigma}]] $hard]
+    }
+    append text [crossings::table {corner samples mean sigma range {mean -3 to +3 sigma} {runs past gmin stepping}} $rows] \n
+    return $text
+}
+
 proc crossings::main {arguments} {
     variable root
     variable benches
@@ -59,7 +204,7 @@ proc crossings::main {arguments} {
     # OPTIONS
     # -j runs, -crossings names (comma-separated, or all), -benches names
     # (comma-separated, or all), -samples count, then the steps (benches,
-    # mismatch; both by default).
+    # mismatch, report; all three by default).
     set jobs 3
     set names [dict keys $corners]
     set steps {}
@@ -100,25 +245,20 @@ proc crossings::main {arguments} {
                     return -code error "-samples takes a count of at least 2, not '$samples'"
                 }
             }
-            benches - mismatch {
+            benches - mismatch - report {
                 lappend steps $option
             }
             default {
-                return -code error "unknown option or step '$option' (steps: benches mismatch)"
+                return -code error "unknown option or step '$option' (steps: benches mismatch report)"
             }
         }
     }
     if {![llength $steps]} {
-        set steps {benches mismatch}
+        set steps {benches mismatch report}
     }
 
     cd $root
     set folder [file join build crossings]
-    file mkdir $folder
-    set config [file join $folder lna_crossings.toml]
-    set channel [open $config w]
-    puts -nonewline $channel [crossings::toml $samples]
-    close $channel
 
     # The locked corners come first in the code's spread; the crossings follow.
     set spread {}
@@ -127,6 +267,12 @@ proc crossings::main {arguments} {
             lappend spread $name
         }
     }
+
+    file mkdir $folder
+    set config [file join $folder lna_crossings.toml]
+    set channel [open $config w]
+    puts -nonewline $channel [crossings::toml $samples]
+    close $channel
 
     set failed 0
     if {"benches" in $steps} {
@@ -139,6 +285,9 @@ proc crossings::main {arguments} {
     }
     if {$failed} {
         return -code error "a signoff sim run failed; see the logs in $folder"
+    }
+    if {"report" in $steps} {
+        puts [crossings::report $folder $names $spread]
     }
 }
 

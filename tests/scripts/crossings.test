@@ -27,7 +27,7 @@ test crossings-4 {the code row holds mean and three sigma within 1 to 30} -body 
 
 test crossings-5 {an unknown step is refused before anything runs} -body {
     crossings::main {bench}
-} -returnCodes error -result {unknown option or step 'bench' (steps: benches mismatch)}
+} -returnCodes error -result {unknown option or step 'bench' (steps: benches mismatch report)}
 
 test crossings-6 {an unknown crossing is refused before anything runs} -body {
     crossings::main {-crossings ff_hot_rhigh,ss_warm}
@@ -44,5 +44,37 @@ test crossings-8 {a job count must be a count} -body {
 test crossings-9 {an unknown bench is refused before anything runs} -body {
     crossings::main {-benches ac,trim}
 } -returnCodes error -result {unknown bench 'trim' (known: ac, noise, stability, startup, refloop, dac_sweep, comp_check, wakeup, powerdown)}
+
+set cases [file join [file dirname [file dirname [file normalize [info script]]]] cases crossings]
+
+test crossings-10 {the report gives each row at each crossing, and marks a crossing not run} -body {
+    set namespace_benches $crossings::benches
+    set crossings::benches {ac}
+    set text [crossings::report $cases {ff_cold_rhigh ss_hot_rlow} {tt}]
+    set crossings::benches $namespace_benches
+    list [regexp {\* - gain\n     - dB\n     - 27.1136\n     - 25.4812} $text] \
+        [regexp {\* - s11\n     - dB\n     - -10.2\n     - not run} $text]
+} -result {1 1}
+
+test crossings-11 {the report reads the figures that no row judges from the run logs} -body {
+    set namespace_benches $crossings::benches
+    set crossings::benches {ac}
+    set text [crossings::report $cases {ff_cold_rhigh ss_hot_rlow} {tt}]
+    set crossings::benches $namespace_benches
+    regexp {\* - DC code for 100 uA, typical devices\n     - 23.0\n     - 6} $text
+} -result 1
+
+test crossings-12 {the code's spread: mean, sigma, range, three sigma and the hard operating points} -body {
+    set text [crossings::report $cases {ff_cold_rhigh} {tt}]
+    regexp {\* - tt\n     - 3\n     - 15.00\n     - 1.00\n     - 14.00 to 16.00\n     - 12.00 to 18.00\n     - 1} $text
+} -result 1
+
+test crossings-13 {a corner with no samples fails the report} -body {
+    crossings::report $cases {ff_cold_rhigh} {tt ss_cold}
+} -returnCodes error -match glob -result {no dac_code samples of ss_cold under *}
+
+test crossings-14 {a missing table of values fails the report} -body {
+    crossings::report [file join $cases nowhere] {ff_cold_rhigh} {tt}
+} -returnCodes error -match glob -result {*values.csv: no such file; the benches step did not finish}
 
 cleanupTests
