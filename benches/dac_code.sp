@@ -26,15 +26,16 @@ xdut vdd vddd 0 rfin rfout en iref trim_clk trim_start rst_n code_load ci0 ci1 c
 op
 
 * STAGES AT CODE 16
-let ref_ua = 1e6 * @m.xdut.xref.xmpa.msky130_fd_pr__pfet_01v8_lvt[id]
-let amp_offset_mv = 1e3 * (v(xdut.xref.va) - v(xdut.xref.vb))
-let copy_pct = 100 * (@m.xdut.xref.xmpo.msky130_fd_pr__pfet_01v8_lvt[id] / @m.xdut.xref.xmpa.msky130_fd_pr__pfet_01v8_lvt[id] - 1)
-let iu_ua = 1e6 * @m.xdut.xdac.xmd.msky130_fd_pr__pfet_01v8[id]
+* The core is the extracted layout, whose devices carry Magic's names, so the DAC and
+* the replica mirror are taken together: the core current per microampere of IU.
+let ref_ua = 1e6 * @m.xdut.xanalog.xref.xmpa.msky130_fd_pr__pfet_01v8_lvt[id]
+let amp_offset_mv = 1e3 * (v(xdut.xanalog.xref.va) - v(xdut.xanalog.xref.vb))
+let copy_pct = 100 * (@m.xdut.xanalog.xref.xmpo.msky130_fd_pr__pfet_01v8_lvt[id] / @m.xdut.xanalog.xref.xmpa.msky130_fd_pr__pfet_01v8_lvt[id] - 1)
+let iu_ua = 1e6 * @m.xdut.xanalog.xdac.xmd.msky130_fd_pr__pfet_01v8[id]
 let mirror_pct = 100 * (iu_ua / (8 * ref_ua * (1 + copy_pct / 100)) - 1)
-let dac_ua = 1e6 * @m.xdut.xcore.xmr.msky130_fd_pr__nfet_01v8[id]
 let core16_ma = 1e3 * @r.xdut.xdegen.rloss[i]
-let replica_pct = 100 * (core16_ma / (10e-3 * dac_ua) - 1)
-print ref_ua amp_offset_mv copy_pct iu_ua mirror_pct dac_ua replica_pct core16_ma
+let core_per_iu = 1e3 * core16_ma / iu_ua
+print ref_ua amp_offset_mv copy_pct iu_ua mirror_pct core16_ma core_per_iu
 
 let high = v(vddd)
 set high = "$&high"
