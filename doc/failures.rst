@@ -256,3 +256,14 @@ closest trial at ff_hot (code 6) sits 0.33 mV, about 0.08 % of the sense
 drop, from its boundary (signoff sim of the system bench at the four corners,
 2026-12-25), so the row remains the one most exposed to the comparator's
 resolution, listed in signoff/pending.
+
+Untrimmed current read during the wake
+--------------------------------------
+
+The trim bench read the untrimmed current over the 200 ns before TRIM_START,
+150 to 350 ns after EN. There the wake's boost was still decaying through Rb
+and Cc: at ss_cold, sample 1, the core current was 2.33 mA at 400 ns and
+settled at 1.824 mA only from about 1.1 us, so the figure spread from 2.4 to
+3.2 mA over ten samples (make mismatch, 2026-12-25). The trim and mismatch
+scripts now read it over the 200 ns before the first compare, at the middle
+code with the half cell off and the fast-start switch held.

@@ -28,7 +28,10 @@ proc mismatch::sigma {values} {
 
 # ONE SAMPLE
 # A search that ends with TRIM_FAIL has no compare figures, so its code and current
-# are read from the pins alone.
+# are read from the pins alone. The untrimmed current is read before the first
+# compare, at the middle code with the fast-start switch held: before TRIM_START the
+# wake's boost is still decaying through Rb and Cc (2.3 mA at 400 ns, 1.82 mA from
+# 1.1 us at ss_cold, sample 1).
 proc mismatch::sample {path window} {
     set table [wave::read $path]
     set times [wave::scale $table]
@@ -38,8 +41,13 @@ proc mismatch::sample {path window} {
         wave::fail "$path: TRIM_START never rises"
     }
     set start [lindex $starts 0]
+    set compares [lmap t [trim::edges $table latch rise] {expr {$t > $start ? $t : [continue]}}]
+    if {![llength $compares]} {
+        wave::fail "$path: no compare after TRIM_START"
+    }
+    set first [lindex $compares 0]
     set sample [dict create \
-        untrimmed_ma [expr {1e3 * [wave::mean $times [wave::column $table core] [expr {$start - $window}] $start]}] \
+        untrimmed_ma [expr {1e3 * [wave::mean $times [wave::column $table core] [expr {$first - $window}] $first]}] \
         core_ma [expr {1e3 * [wave::mean $times [wave::column $table core] [expr {$stop - $window}] $stop]}] \
         fail [trim::level $table trim_fail $stop] \
         done [trim::level $table trim_done $stop]]

@@ -80,7 +80,7 @@ proc trim::figures {table window} {
     }
 
     return [dict create \
-        untrimmed_ma [expr {1e3 * [wave::mean $times $core [expr {$start - $window}] $start]}] \
+        untrimmed_ma [expr {1e3 * [wave::mean $times $core [expr {[lindex $rises 0] - $window}] [lindex $rises 0]]}] \
         core_ma [expr {1e3 * [wave::mean $times $core [expr {$stop - $window}] $stop]}] \
         code $code \
         sense_min_mv [expr {1e3 * [tcl::mathfunc::min {*}$drops]}] \

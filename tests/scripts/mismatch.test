@@ -4,7 +4,7 @@ source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 # A search record: the core current sits at the untrimmed value until 200 ns after
 # TRIM_START rises at 1 us, then at the trimmed value, and the pins end on the code and flags
-# given. Records are 3 us long on 10 ns points.
+# given. The first compare starts at 1.1 us. Records are 3 us long on 10 ns points.
 proc search_record {folder corner number untrimmed trimmed code {fail 0}} {
     set directory [file join [temporaryDirectory] $folder spec trim ${corner}_sample_$number]
     file mkdir $directory
@@ -14,14 +14,15 @@ proc search_record {folder corner number untrimmed trimmed code {fail 0}} {
         set started [expr {$t >= 1e-6}]
         set ended [expr {$t >= 2.5e-6}]
         set row [list $t 1.8 [expr {$t >= 1.2e-6 ? $trimmed : $untrimmed}] [expr {$started ? 1.8 : 0.0}] \
-            [expr {$ended ? 1.8 : 0.0}] [expr {$ended && $fail ? 1.8 : 0.0}]]
+            [expr {$ended ? 1.8 : 0.0}] [expr {$ended && $fail ? 1.8 : 0.0}] \
+            [expr {$t >= 1.1e-6 && $t < 1.15e-6 ? 1.8 : 0.0}]]
         foreach bit {0 1 2 3 4} {
             lappend row [expr {$ended && ($code >> $bit) & 1 ? 1.8 : 0.0}]
         }
         lappend rows $row
     }
     set channel [open [file join $directory trim.txt] w]
-    puts $channel "time vddd core trim_start trim_done trim_fail code0 code1 code2 code3 code4"
+    puts $channel "time vddd core trim_start trim_done trim_fail latch code0 code1 code2 code3 code4"
     foreach row $rows {
         puts $channel $row
     }
@@ -91,7 +92,7 @@ test mismatch-2.1 {a sample folder without its record fails} -setup {
 test mismatch-2.2 {a garbled record fails} -setup {
     set folder [search_record garbled tt 1 2.0e-3 2.0e-3 15]
     set channel [open [file join $folder spec trim tt_sample_1 trim.txt] a]
-    puts $channel "3.01e-6 1.8 abc 1.8 1.8 0 0 0 0 0 0"
+    puts $channel "3.01e-6 1.8 abc 1.8 1.8 0 0 0 0 0 0 0"
     close $channel
 } -body {
     catch {script mismatch [list $folder]} output
