@@ -267,3 +267,21 @@ settled at 1.824 mA only from about 1.1 us, so the figure spread from 2.4 to
 3.2 mA over ten samples (make mismatch, 2026-12-25). The trim and mismatch
 scripts now read it over the 200 ns before the first compare, at the middle
 code with the half cell off and the fast-start switch held.
+
+A second operating point in the reference's start-up
+----------------------------------------------------
+
+Over 30 mismatch samples of the dac_code bench, the DC operating point of
+lna_ref came out in a second state in one sample at ss_cold and two at ss,
+1.62 V, -40 C with res and cap low: S at 0.90 V instead of 6 mV, so the
+start-up stayed half on, MPST held VG high, the core branch carried 3.2 uA
+instead of 7.4 uA with VA at 0.64 V, and the extra start-up copy of MPO fed
+the output mirror (make crossings, 2026-12-25). MSV, which releases the
+start-up once VA nears Vbe, was nfet_01v8 with its threshold near 0.7 V at
+ss and -40 C, so at VA = 0.64 V it could not pull S down against MPW. MSV is
+now nfet_01v8_lvt: the 60 samples at those two corners all come out in the
+normal state (S below 7 mV), the final currents at the four corners are
+unchanged, and the release comes earlier. The wake from a settled power-down
+grew with it, to 195.6 ns at ss_cold (from 154.4) and 182.2 ns at ss, 85 C,
+res low (from 108.9), still within the 250 ns aimed at (signoff sim of the
+wakeup bench at the four corners and five crossings, 2026-12-25).

@@ -206,15 +206,15 @@ C {lab_pin.sym} 2380 -180 0 0 {name=l90 lab=G}
 C {lab_pin.sym} 2420 -150 0 1 {name=l91 lab=VSS}
 C {lab_pin.sym} 2420 -180 0 1 {name=l92 lab=VSS}
 T {pulls S low once the mirror carries current} 2460 -200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 -660 0 0 {name=MSV L=1 W=2 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2400 -660 0 0 {name=MSV L=1 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2420 -690 0 1 {name=l93 lab=S}
 C {lab_pin.sym} 2380 -660 0 0 {name=l94 lab=VA}
 C {lab_pin.sym} 2420 -630 0 1 {name=l95 lab=SV}
 C {lab_pin.sym} 2420 -660 0 1 {name=l96 lab=VSS}
-T {and only once VA is near Vbe: with the diodes off, the amplifier inputs sit near 0.3 V and it can rest there} 2460 -680 0 0 0.2 0.2 {}
+T {and only once VA is near Vbe: with the diodes off, the amplifier inputs sit near 0.3 V and it can rest there; lvt, so it conducts well below the final VA at ss and -40 C, where as nfet_01v8 it let a second operating point stand with VA at 0.64 V and the start-up half on} 2460 -680 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2400 -60 0 0 {name=MSH L=0.5 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
