@@ -35,7 +35,9 @@ let iu_ua = 1e6 * @m.xdut.xanalog.xdac.xmd.msky130_fd_pr__pfet_01v8[id]
 let mirror_pct = 100 * (iu_ua / (8 * ref_ua * (1 + copy_pct / 100)) - 1)
 let core16_ma = 1e3 * @r.xdut.xdegen.rloss[i]
 let core_per_iu = 1e3 * core16_ma / iu_ua
-print ref_ua amp_offset_mv copy_pct iu_ua mirror_pct core16_ma core_per_iu
+* The start-up's node S, near 0 V once the start-up has let go
+let start_v = v(xdut.xanalog.xref.s)
+print ref_ua amp_offset_mv copy_pct iu_ua mirror_pct core16_ma core_per_iu start_v
 
 let high = v(vddd)
 set high = "$&high"

@@ -35,6 +35,9 @@ proc crossings::toml {samples} {
     append text "\n\[\[spec\]\]\nname = \"code_range\"\nfigure = \"dac_code.code_fit\"\nmin = 1\nmax = 30\n"
     append text "samples = $samples\nstatistic = \"3sigma\"\n"
     append text "about = \"DC code for 100 uA, mean and three sigma over the mismatch samples, within the DAC's 1 to 30\"\n"
+    append text "\n\[\[spec\]\]\nname = \"start_released\"\nfigure = \"dac_code.start_v\"\nmax = 0.1\nunit = \"V\"\n"
+    append text "samples = $samples\n"
+    append text "about = \"lna_ref's start-up node S at the DC operating point of every mismatch sample: near 0 V once released\"\n"
     return $text
 }
 
@@ -170,12 +173,16 @@ proc crossings::report {folder names spread} {
         set codes {}
         set hard 0
         set logs [lsort -dictionary [glob -nocomplain [file join $folder mismatch spec dac_code ${corner}_sample_* run.log]]]
+        set starts {}
         foreach log $logs {
-            set figures [crossings::figures $log code_fit]
-            if {![dict exists $figures code_fit]} {
-                return -code error "$log: no code_fit"
+            set figures [crossings::figures $log {code_fit start_v}]
+            foreach name {code_fit start_v} {
+                if {![dict exists $figures $name]} {
+                    return -code error "$log: no $name"
+                }
             }
             lappend codes [dict get $figures code_fit]
+            lappend starts [dict get $figures start_v]
             set channel [open $log]
             if {[regexp -nocase {source stepping|transient op|gmin stepping failed} [read $channel]]} {
                 incr hard
@@ -188,9 +195,10 @@ proc crossings::report {folder names spread} {
         lassign [crossings::statistics $codes] count mean sigma least greatest
         lappend rows [list $corner $count [format %.2f $mean] [format %.2f $sigma] \
             [format "%.2f to %.2f" $least $greatest] \
-            [format "%.2f to %.2f" [expr {$mean - 3 * $sigma}] [expr {$mean + 3 * $sigma}]] $hard]
+            [format "%.2f to %.2f" [expr {$mean - 3 * $sigma}] [expr {$mean + 3 * $sigma}]] $hard \
+            [format %.4f [tcl::mathfunc::max {*}$starts]]]
     }
-    append text [crossings::table {corner samples mean sigma range {mean -3 to +3 sigma} {runs past gmin stepping}} $rows] \n
+    append text [crossings::table {corner samples mean sigma range {mean -3 to +3 sigma} {runs past gmin stepping} {highest S, V}} $rows] \n
     return $text
 }
 

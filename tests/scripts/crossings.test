@@ -9,7 +9,7 @@ proc corner_block {text name} {
 
 test crossings-1 {the five crossings and no locked corner} -body {
     regexp -all -inline {name = "[a-z_]+"} [crossings::toml 30]
-} -result {{name = "ss_cold_rlow"} {name = "ff_hot_lowvdd"} {name = "ff_cold_rhigh"} {name = "ff_hot_rhigh"} {name = "ss_hot_rlow"} {name = "code_range"}}
+} -result {{name = "ss_cold_rlow"} {name = "ff_hot_lowvdd"} {name = "ff_cold_rhigh"} {name = "ff_hot_rhigh"} {name = "ss_hot_rlow"} {name = "code_range"} {name = "start_released"}}
 
 test crossings-2 {passives against transistors: fast and cold with res and cap high} -body {
     corner_block [crossings::toml 30] ff_cold_rhigh
@@ -24,6 +24,10 @@ test crossings-4 {the code row holds mean and three sigma within 1 to 30} -body 
     list [regexp {figure = "dac_code.code_fit"\nmin = 1\nmax = 30\nsamples = 30\nstatistic = "3sigma"} $text] \
         [regexp {include = "signoff/lna.toml"} $text]
 } -result {1 1}
+
+test crossings-4.1 {the start-up must have let go in every sample} -body {
+    regexp {name = "start_released"\nfigure = "dac_code.start_v"\nmax = 0.1\nunit = "V"\nsamples = 30\n} [crossings::toml 30]
+} -result 1
 
 test crossings-5 {an unknown step is refused before anything runs} -body {
     crossings::main {bench}
@@ -66,7 +70,7 @@ test crossings-11 {the report reads the figures that no row judges from the run 
 
 test crossings-12 {the code's spread: mean, sigma, range, three sigma and the hard operating points} -body {
     set text [crossings::report $cases {ff_cold_rhigh} {tt}]
-    regexp {\* - tt\n     - 3\n     - 15.00\n     - 1.00\n     - 14.00 to 16.00\n     - 12.00 to 18.00\n     - 1} $text
+    regexp {\* - tt\n     - 3\n     - 15.00\n     - 1.00\n     - 14.00 to 16.00\n     - 12.00 to 18.00\n     - 1\n     - 0.0080} $text
 } -result 1
 
 test crossings-13 {a corner with no samples fails the report} -body {
