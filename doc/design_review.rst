@@ -195,7 +195,9 @@ the design, and every fix is in it. No limit was eased.
        switches closed, fast-start held, half cell off, each trial judged by
        the two sense drops) on a second copy of the analog blocks, with
        CODE_LOAD low through the transient, and the distance must be zero.
-     - ``system`` bench at every corner, row system_code
+     - ``system`` bench at every corner, row system_code; the lean of the
+       last decision that can still part the two searches is in
+       ``doc/mismatch.rst`` and ``signoff/pending``
    * - DR17
      - serious
      - A model whose gain is fitted to the same corner's transistor gain can
@@ -262,8 +264,9 @@ the design, and every fix is in it. No limit was eased.
        through three more copies of MPO while it runs, READY follows the
        release within a few ns, and the one-shot that closes the fast-start
        switch lasts 66 to 112 ns over the corners and crossings. Worst wake on
-       the extracted core 154.4 ns at ss_cold (signoff sim of the wakeup bench
-       at the four corners, 2026-12-25).
+       the extracted core 195.6 ns at ss_cold, from a settled power-down
+       (signoff sim of the wakeup bench at the four corners and five
+       crossings, 2026-12-25).
      - ``wakeup`` bench at every corner, which measures both cases and
        reports the worse; the wakeup bench at the crossings in
        ``doc/crossings.rst``

@@ -241,7 +241,9 @@ pulse. lna_ref's start-up now charges those gates through three more copies
 of MPO while it runs, READY follows the release within a few ns, and the
 one-shot lasts 66 to 112 ns. The bench measures both cases and reports the
 worse; the worst on the extracted core is 154.4 ns at ss_cold (signoff sim of
-the wakeup bench at the four corners, 2026-12-25).
+the wakeup bench at the four corners, 2026-12-25). The start-up change in
+"A second operating point in the reference's start-up" below moved it to
+195.6 ns at ss_cold.
 
 System code one off at ff_hot
 -----------------------------
@@ -249,13 +251,18 @@ System code one off at ff_hot
 The CI run of the sign-off on the drawn core with the first reference found
 the logic's search one code from the DC search at ff_hot (system_code row,
 1 against at most 0), while the other corners agreed. The CI log gives the
-distance alone, not the margin of each trial, so the cause was not traced in
-that run. With the reworked reference and the
-2 pF comparator filters, the two searches agree at all four corners; the
-closest trial at ff_hot (code 6) sits 0.33 mV, about 0.08 % of the sense
-drop, from its boundary (signoff sim of the system bench at the four corners,
-2026-12-25), so the row remains the one most exposed to the comparator's
-resolution, listed in signoff/pending.
+distance alone; the system bench on the same reference with the schematic
+core shows the case (signoff sim at ff_hot, 2026-12-25): the logic ended on 5
+and the DC search on 4, because trial 5 put the replica drop 1.08 mV above the
+reference drop, which clears the bit at DC, and the logic kept it. The trim
+bench's records show why: the last decision judges a sense drop that still
+lacks about a tenth of its one-code step (about 0.8 mV), so it leans towards
+keeping the bit (the mismatch record, "The fast-start switch during the
+search"). With the reworked reference and the 2 pF comparator filters the two
+searches agree at all four corners, because every trial near its boundary now
+lies on the side that keeps the bit: the closest at ff_hot (code 6) is
+0.33 mV below the reference drop (signoff sim of the system bench at the four
+corners, 2026-12-25). The lean itself is listed in signoff/pending.
 
 Untrimmed current read during the wake
 --------------------------------------

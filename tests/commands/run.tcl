@@ -49,7 +49,7 @@ close $channel
 # variables that the Makefile gives, unless the README's command sets them itself.
 set narrowing {
   mismatch {MISMATCH_CORNERS=tt MISMATCH_SAMPLES=2 JOBS=2}
-  crossings {CROSSINGS=ff_cold_rhigh CROSSINGS_BENCHES=ac CROSSINGS_SAMPLES=2 JOBS=8}
+  crossings {CROSSINGS=ff_cold_rhigh CROSSINGS_BENCHES=ac CROSSINGS_SAMPLES=3 JOBS=8}
 }
 
 # RUNS
