@@ -115,11 +115,20 @@ logic-test: build/logic/lna_trim.v
 commands-test: build
 	tclsh tests/commands/run.tcl
 
-test: build tcltest logic-test layout commands-test
-	@for config in $(CONFIGS); do \
+# The commands test runs beside the sign-off runs, which leave cores idle while
+# the system bench runs on; its output follows theirs. Every configuration is run,
+# and any failure fails the test.
+test: build tcltest logic-test layout
+	@mkdir -p build
+	@tclsh tests/commands/run.tcl > build/commands-test.log 2>&1 & commands=$$!; \
+	status=0; \
+	for config in $(CONFIGS); do \
 	    echo "signoff run $$config"; \
-	    signoff run $$config || exit 1; \
-	done
+	    signoff run $$config || status=1; \
+	done; \
+	wait $$commands || status=1; \
+	echo "commands test (build/commands-test.log):"; cat build/commands-test.log; \
+	exit $$status
 
 # LAYOUT
 # The core is drawn by layout/lna_core.tcl, then checked with Magic's full rules

@@ -34,6 +34,11 @@ proc crossings::toml {samples} {
     }
     append text "\n\[\[spec\]\]\nname = \"code_range\"\nfigure = \"dac_code.code_fit\"\nmin = 1\nmax = 30\n"
     append text "samples = $samples\nstatistic = \"3sigma\"\n"
+    # Three sigma over a handful of samples says little, so a narrowed run only
+    # reports the row; from 30 samples on it is judged.
+    if {$samples < 30} {
+        append text "stretch = true\n"
+    }
     append text "about = \"DC code for 100 uA, mean and three sigma over the mismatch samples, within the DAC's 1 to 30\"\n"
     append text "\n\[\[spec\]\]\nname = \"start_released\"\nfigure = \"dac_code.start_v\"\nmax = 0.1\nunit = \"V\"\n"
     append text "samples = $samples\n"

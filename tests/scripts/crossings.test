@@ -37,9 +37,10 @@ test crossings-6 {an unknown crossing is refused before anything runs} -body {
     crossings::main {-crossings ff_hot_rhigh,ss_warm}
 } -returnCodes error -result {unknown crossing 'ss_warm' (known: ss_cold_rlow, ff_hot_lowvdd, ff_cold_rhigh, ff_hot_rhigh, ss_hot_rlow)}
 
-test crossings-7 {the sample count narrows the code row} -body {
-    regexp {samples = 4\n} [crossings::toml 4]
-} -result 1
+test crossings-7 {the sample count narrows the code row, which is then only reported} -body {
+    list [regexp {samples = 4\nstatistic = "3sigma"\nstretch = true\n} [crossings::toml 4]] \
+        [regexp {stretch} [crossings::toml 30]]
+} -result {1 0}
 
 test crossings-8 {a job count must be a count} -body {
     crossings::main {-j many}

@@ -141,6 +141,6 @@ signed off, and a SIGNOFF OPEN run has items still listed in `signoff/pending`.
 | `make crossings` | each block's shortest bench at the five crossings, then the DC code over 30 mismatch samples at every corner and crossing, outside CI, into build/crossings (CROSSINGS, CROSSINGS_BENCHES, CROSSINGS_SAMPLES and JOBS narrow it) |
 | `make model` | not built yet: stops with a message (signoff/pending) |
 | `make datasheet` | not built yet: stops with a message (signoff/pending) |
-| `make test` | the test command: builds, runs the tcltest, Icarus and layout checks, tries every command of this table (make mismatch and make crossings narrowed to two and three samples), then `signoff run` on every configuration in `signoff/` |
+| `make test` | the test command: builds, runs the tcltest, Icarus and layout checks, then `signoff run` on every configuration in `signoff/`, with every other command of this table tried beside it (make mismatch and make crossings narrowed to two and three samples, where the code row is only reported) |
 
 CI runs `.ci/run`, which installs what it uses and calls `make test`.
