@@ -9,11 +9,14 @@ mirror set the bias, a successive-approximation search against the tester's
 100 uA trims it to 2.0 mA, and a one-shot shorts the bias resistor while the
 macro wakes, so that the gain is final within 300 ns of EN.
 
-This is a first cut. Every block is a transistor schematic, and every row run
-so far is met on the schematic at all four corners, but nothing is laid out
-yet, a trim run is far slower than its target, and the model, the logic flow
-and the datasheet are still to come. What is not met or not built is listed in
-`signoff/pending`.
+Every block is a transistor schematic except lna_core, which is drawn with
+Magic and extracted, and every bench simulates that extracted core in place of
+its schematic. Every row of the specification that has its part built is met
+at the four locked corners and at the five crossings of the operating range
+that `make crossings` runs, and the trim holds over 100 mismatch samples at
+three corners. The real-number model, the trim logic's own bench and flow, the
+last two planted faults and the datasheet are not built yet. What is not met
+or not built is listed in `signoff/pending`, which CI prints.
 
 ## Block diagram
 
@@ -30,16 +33,16 @@ and the datasheet are still to come. What is not met or not built is listed in
 
 | cell | view | contents |
 |---|---|---|
-| lna_core | xschem | M1 and M2, Cex, the mirror Mr and Ms with their source resistors, boost units, fast-start switch |
+| lna_core | xschem, Magic Tcl | M1 and M2, Cex, the mirror Mr and Ms with their source resistors, boost units, fast-start switch, the S1 snubber; drawn by `layout/lna_core.tcl` |
 | lna_feed | xschem | Cc 12 pF, Rb 10 kohm, power-down pull-downs |
 | lna_casc | xschem | cascode gate bias with its bypass |
 | lna_degen, lna_tank | xschem | Ls, and the load tank with its de-Q resistor, as coil models with their loss |
-| lna_ref | xschem | Vbe and delta-Vbe current with one amplifier, start-up and READY |
+| lna_ref | xschem | Vbe and delta-Vbe current with one amplifier, flat over temperature, start-up and READY |
 | lna_dac | xschem | 5-bit PMOS DAC, 0.75 to 1.25 of nominal, half-LSB cell, x4 boost |
 | lna_comp | xschem | clocked latch comparator, Rs1 and Rs2 and their switches |
 | lna_wake | xschem | enable buffers and the one-shot |
 | lna_trim | SystemVerilog | SAR search, synthesised to sky130_fd_sc_hd cells for the transistor benches |
-| lna_top | SPICE | the blocks above, with estimated wire loads |
+| lna_top | SPICE | the blocks above, with estimated loads of the wires between them; lna_top_held puts kit buffers in place of the logic for the benches in which it holds still |
 
 ## Ports
 
