@@ -26,7 +26,60 @@ repository.
 Figures (run M1)
 ----------------
 
-MISMATCH_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - samples
+     - untrimmed mA, mean and sigma
+     - code, range
+     - code sigma
+     - code mean -3 to +3 sigma
+     - trimmed mA, worst
+     - trimmed sigma, mA
+     - TRIM_FAIL
+   * - tt
+     - 100
+     - 2.0330, 0.0479
+     - 10 to 19
+     - 1.72
+     - 9.42 to 19.76
+     - 2.0740
+     - 0.0308
+     - 0
+   * - ss_cold
+     - 100
+     - 1.7864, 0.0498
+     - 18 to 30
+     - 2.31
+     - 16.93 to 30.77
+     - 2.0880
+     - 0.0337
+     - 0
+   * - ff_hot
+     - 100
+     - 2.3569, 0.0486
+     - 2 to 9
+     - 1.39
+     - 1.39 to 9.71
+     - 1.9256
+     - 0.0308
+     - 0
+
+Every one of the 300 searches ended with TRIM_DONE and without TRIM_FAIL, and
+every trimmed current lies within 1.9 to 2.1 mA: the worst are 2.0880 mA
+(+4.4 %) at ss_cold and 1.9256 mA (-3.7 %) at ff_hot. The 4 % aimed at is
+missed at ss_cold in this run of 100 samples. The trimmed current's sigma of
+1.5 to 1.7 % comes from what the search cannot see (the match of the sense
+copy Ms against M1, the ratio of the sense resistors and the comparator's
+offset) on top of half a code of quantisation (0.8 %); this run does not
+split it among them.
+
+**Missed: the code's mean plus three sigma is 30.77 at ss_cold**, past the
+DAC's 30, and one sample there needed code 30, one code short of the end
+where the search raises TRIM_FAIL. The summary script therefore ends
+non-zero. This is DR21's row, listed in ``signoff/pending`` with its
+attempts in the crossings record.
 
 The untrimmed current is the core current at the middle code (16), with the
 half cell off and the fast-start switch held, over the 200 ns before the
