@@ -115,18 +115,21 @@ logic-test: build/logic/lna_trim.v
 commands-test: build
 	tclsh tests/commands/run.tcl
 
-# The commands test runs beside the sign-off runs, which leave cores idle while
-# the system bench runs on; its output follows theirs. Every configuration is run,
-# and any failure fails the test.
+# The sign-off runs of the configurations and the commands test run side by side:
+# the system bench's four corners run on alone at the end of lna's run, and the
+# others fill the idle cores. Each writes its own log, printed in turn once all
+# have ended, and any failure fails the test.
 test: build tcltest logic-test layout
 	@mkdir -p build
-	@tclsh tests/commands/run.tcl > build/commands-test.log 2>&1 & commands=$$!; \
-	status=0; \
+	@tclsh tests/commands/run.tcl > build/commands-test.log 2>&1 & pids="$$!"; \
 	for config in $(CONFIGS); do \
-	    echo "signoff run $$config"; \
-	    signoff run $$config || status=1; \
+	    signoff run $$config > build/$$(basename $$config .toml).signoff.log 2>&1 & pids="$$pids $$!"; \
 	done; \
-	wait $$commands || status=1; \
+	status=0; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do \
+	    echo "signoff run $$config"; cat build/$$(basename $$config .toml).signoff.log; \
+	done; \
 	echo "commands test (build/commands-test.log):"; cat build/commands-test.log; \
 	exit $$status
 
