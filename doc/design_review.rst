@@ -161,7 +161,9 @@ Review of the first cut and the drawn core's plan
 The first cut, the plan for the drawn core and the faster sign-off run were
 read again with hand calculations, and the first cut was run at five
 crossings and from a settled power-down. Each case below was worked through
-the design, and every fix is in it. No limit was eased.
+the design. Every fix is in it except DR17's, whose model is not built yet,
+and DR21's falls short at two corners; both are listed in
+``signoff/pending``. No limit was eased.
 
 .. list-table::
    :header-rows: 1
@@ -197,7 +199,7 @@ the design, and every fix is in it. No limit was eased.
        CODE_LOAD low through the transient, and the distance must be zero.
      - ``system`` bench at every corner, row system_code; the lean of the
        last decision that can still part the two searches is in
-       ``doc/mismatch.rst`` and ``signoff/pending``
+       the record Mismatch and ``signoff/pending``
    * - DR17
      - serious
      - A model whose gain is fitted to the same corner's transistor gain can
@@ -216,7 +218,7 @@ the design, and every fix is in it. No limit was eased.
        own clock, with the RTL in Icarus through d_cosim and every analog
        block on transistors.
      - ``trim`` bench; the recorded run with lna_wake's HOLD tied low, in
-       ``doc/mismatch.rst``
+       the record Mismatch
    * - DR19
      - minor
      - Mr, Ms and the three boost units are single 11-finger units, so at
@@ -236,7 +238,7 @@ the design, and every fix is in it. No limit was eased.
        lies across Cex, so Cex went from 10 x 10 um to 9 x 9 um.
      - ``ac`` bench on the extracted core at every corner, which prints G's
        extracted capacitance; the cap-high crossings in
-       ``doc/crossings.rst``
+       the record Crossings
    * - DR21
      - serious
      - The code for 100 uA moves mostly with the resistor corner and the
@@ -252,8 +254,9 @@ the design, and every fix is in it. No limit was eased.
        sigma against 1.2 % in lvt), with lvt cascodes for the headroom.
      - ``dac_code`` bench over 30 mismatch samples at every corner and
        crossing (``make crossings``), and the trim bench over 100 samples
-       (``make mismatch``), recorded in ``doc/crossings.rst`` and
-       ``doc/mismatch.rst``
+       (``make mismatch``), recorded in the records Crossings and
+       Mismatch; the fix falls short at ss_cold and at ff, 1.98 V, -40 C
+       with res high, listed in ``signoff/pending``
    * - DR22
      - serious
      - The wakeup bench measured the wake after a 40 ns EN-low pulse only.
@@ -269,4 +272,4 @@ the design, and every fix is in it. No limit was eased.
        crossings, 2026-12-25).
      - ``wakeup`` bench at every corner, which measures both cases and
        reports the worse; the wakeup bench at the crossings in
-       ``doc/crossings.rst``
+       the record Crossings

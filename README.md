@@ -62,40 +62,96 @@ or not built is listed in `signoff/pending`, which CI prints.
 
 ## Results
 
-All figures are from the schematic (xschem netlists with junction areas and
-estimated wire loads), not from an extracted layout or the model. Each comes
-from `signoff sim signoff/lna.toml BENCH --corner CORNER` (with `--samples 10`
-for the trim rows) on 2026-12-25, at the sources of this commit, and each
-row's limit is the specification's. The CI run of `signoff run` makes them all
-again.
+Every figure below comes from the extracted lna_core in place of its
+schematic, with the other blocks from their xschem netlists and the estimated
+loads of the wires between them; `signoff` words such a row "met on the
+schematic", because the other blocks are not drawn. None comes from the model.
+The figures at the four corners are from the whole `.ci/run` on a clean clone
+on 2026-12-25 (run CI below), at the circuit of this commit; each row's limit
+is the specification's.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | bench |
 |---|---|---|---|---|---|---|
-| gain, 800 to 1000 MHz | at least 18 dB | 24.85 | 24.37 | 23.49 | 24.82 | ac |
-| NF, 800 to 1000 MHz | at most 4.0 dB | 2.20 | 1.76 | 2.83 | 2.56 | noise |
-| S11, 800 to 1000 MHz | at most -8 dB | -11.05 | -11.09 | -11.26 | -10.09 | ac |
-| S11 at 900 MHz (stretch) | at most -10 dB | -21.85 | -17.42 | -21.03 | -31.29 | ac |
-| wake to 1 dB | at most 300 ns | 172.2 | 197.8 | 244.4 | 142.2 | wakeup |
-| lowest Re(Zin), 1 MHz to 30 GHz | at least 0 ohm | 10.37 | 10.29 | 10.55 | 10.45 | stability |
-| reference phase margin | at least 45 deg | 59.2 | 54.2 | 62.9 | 63.6 | refloop |
-| reference start-up to 5 % | at most 300 ns | 135.2 | 149.4 | 190.5 | 132.4 | startup |
-| supply power | at most 9 mW | 4.24 | | | | power |
-| power-down current | at most 2 uA | | | | 0.14 | powerdown |
-| trimmed core current, 10 samples | 1.9 to 2.1 mA | 1.982 to 2.061 | 2.005 to 2.083 | 2.006 to 2.065 | 1.957 to 2.043 | trim |
-| trim code, 10 samples | (none) | 13 to 18 | 24 to 30 | 20 to 25 | 4 to 7 | trim |
-| lower sense drop, 10 samples | at least 400 mV | 483.1 | 536.6 | 567.8 | 422.8 | trim |
-| system gain at 900 MHz after the search | at least 18 dB | 27.04 | 27.44 | 26.72 | 26.10 | system |
-| core current on the code held from 27 C | 1.9 to 2.1 mA | 2.014 | 1.911 | 2.029 | 2.045 | drift |
-| core current after a stored code is loaded | 1.9 to 2.1 mA | 2.013 | 1.988 | 1.998 | 2.007 | restore |
+| gain, 800 to 1000 MHz | at least 18 dB | 23.05 | 22.50 | 21.47 | 23.54 | ac |
+| NF, 800 to 1000 MHz | at most 4.0 dB | 2.32 | 1.83 | 2.98 | 2.69 | noise |
+| S11, 800 to 1000 MHz | at most -8 dB | -11.06 | -11.43 | -11.32 | -10.77 | ac |
+| S11 at 900 MHz (stretch) | at most -10 dB | -18.35 | -16.15 | -19.11 | -21.22 | ac |
+| wake to 1 dB, the worse of a settled power-down and a 40 ns EN-low pulse | at most 300 ns | 144.4 | 195.6 | 163.3 | 118.9 | wakeup |
+| lowest Re(Zin), 1 MHz to 30 GHz | at least 0 ohm | 0.31 | 0.24 | 0.23 | 0.41 | stability |
+| reference phase margin | at least 45 deg | 60.2 | 54.6 | 64.5 | 64.6 | refloop |
+| reference start-up to 5 % | at most 300 ns | 151.9 | 164.7 | 212.2 | 146.3 | startup |
+| supply power | at most 9 mW | 4.19 | | | | power |
+| power-down current | at most 2 uA | | | | 0.137 | powerdown |
+| trimmed core current, 10 samples | 1.9 to 2.1 mA | 1.968 to 2.057 | 1.985 to 2.063 | 1.996 to 2.063 | 1.954 to 2.032 | trim |
+| lower sense drop, 10 samples | at least 400 mV | 483.8 | 536.7 | 567.3 | 425.7 | trim |
+| untrimmed current at code 16 (stretch), 10 samples | (none) | 1.893 to 2.122 | 1.647 to 1.885 | 1.671 to 1.864 | 2.213 to 2.441 | trim |
+| system gain at 900 MHz after the search | at least 18 dB | 26.20 | 26.15 | 25.32 | 25.80 | system |
+| codes between the logic's search and the DC search | at most 0 | 0 | 0 | 0 | 0 | system |
+| core current on the code held from 27 C | 1.9 to 2.1 mA | 1.985 | 1.971 | 1.975 | 2.004 | drift |
+| core current after a stored code is loaded | 1.9 to 2.1 mA | 1.986 | 2.014 | 2.017 | 2.005 | restore |
 
-At tt the trim figures are from the whole `signoff run` of `make test` on a
-clean clone (2026-12-25, 77 minutes on 8 cores), whose worst figures and trim
-ranges agree with the single runs; the tt run of `signoff sim` had lost a
-sample to the machine running out of memory. The system bench runs the search
-on the typical devices and a 900 MHz tone after it; its code was 15 at tt, 26
-at ss_cold, 22 at ss_hot and 5 at ff_hot, and at tt that is the code that the
-DC sweep of the DAC gives for 100 uA (15). The lowest sense drop is the lower
-of the two drops at the last comparison, over the ten samples.
+The system bench's search ended on codes 15, 24, 24 and 6 at tt, ss_cold,
+ss_hot and ff_hot, the codes of its DC search. The NF stretch row (at most
+2.5 dB, at tt) is 2.32 dB. lna_core's own configuration (`signoff run
+signoff/lna_core.toml`) ends SIGNOFF PASS in the same run: no DRC error, an
+LVS match, and the core's NF in its RF surroundings with the bias fed through
+a source impedance (row nf_core) of at most 2.98 dB.
+
+### Targets set for the extracted core
+
+Each at the worst of the four corners and the five crossings of `make
+crossings` (runs C1 and C2 of the crossings record, and the CI run above).
+
+| target | aimed at | worst | where | met |
+|---|---|---|---|---|
+| NF | at most 3.0 dB | 2.98 dB | ss_hot | yes |
+| S11 | at most -9.5 dB | -10.50 dB | ff, 1.62 V, 85 C | yes |
+| gain | at least 20 dB | 21.47 dB | ss_hot | yes |
+| wake | at most 250 ns | 195.6 ns | ss_cold | yes |
+| trimmed current over the ten CI samples | within 4 % | 2.063 mA (+3.2 %) | ss_hot | yes |
+| trimmed current over 100 samples (`make mismatch`) | within 4 % | 2.0880 mA (+4.4 %) | ss_cold | no: the match of the sense copy Ms against M1, the sense resistors and the comparator's offset, which the search cannot see, add 1.5 to 1.7 % sigma to half a code of quantisation |
+| DC code's mean and three sigma over 30 samples | within 1 to 30 | 31.28 | ff, 1.98 V, -40 C, res high | no: listed in `signoff/pending` (dr21-code-range) |
+
+### Crossings and mismatch
+
+`make crossings` ran each block's shortest bench at the five crossings and the
+DC code over 30 mismatch samples at every corner and crossing
+(the record Crossings, in doc/). Every row is met at every crossing; the thinnest are the
+lowest input resistance, 0.27 ohm at ss, 1.62 V, 85 C with res low, and the
+wake, 182.2 ns there. The code's mean plus three sigma passes 30 at ss_cold
+(31.08) and at ff, 1.98 V, -40 C with res high (31.28).
+
+`make mismatch` ran the trim bench over 100 samples at tt, ss_cold and ff_hot
+(the record Mismatch, in doc/): all 300 searches ended inside 1.9 to 2.1 mA with no
+TRIM_FAIL, and codes ran from 2 to 30. A copy with lna_wake's HOLD tied low
+gave the same ten codes at ss_cold: the comparator judges the sense copy,
+whose gate holding the fast-start switch does not touch, and its last
+decision leans by about a tenth of a code towards keeping the bit (pending
+row comparator-resolution).
+
+### Verification cost
+
+The whole `.ci/run` on a clean clone with the specification's folder beside it
+and an empty HOME took 1461 s (24.4 minutes) on 8 cores on 2026-12-25 (run
+CI), with the commands test and both configurations side by side. Minutes of
+one ngspice thread each bench took in that run, from its run folders' file
+times (so a run that shared the machine counts its waiting too):
+
+| bench | runs | minutes in all | longest run |
+|---|---|---|---|
+| system | 4 | 53.8 | 13.6 (ss_cold) |
+| trim | 40 | 45.5 | 2.1 |
+| wakeup | 4 | 23.1 | 5.8 |
+| restore | 4 | 6.2 | 2.0 |
+| power | 1 | 3.0 | 3.0 |
+| powerdown | 1 | 1.7 | 1.7 |
+| ac, noise | 8 | 3.2 | 0.5 |
+| drift, stability, refloop, startup | 16 | 1.7 | 0.3 |
+| core_noise (lna_core) | 4 | 0.3 | 0.1 |
+
+On a quiet machine one trim sample takes 34 s at ss_cold (two runs at once)
+and `make trim IREF=100u` 41 s. In the CI run `make trim` took 132 s beside
+the sign-off runs.
 
 ## Drawn core
 
@@ -125,12 +181,14 @@ budgeted from the drawn squares. The script prints it:
 `make layout` runs the script, Magic's full rules and the kit's KLayout deck
 (no error in either), netgen against the xschem netlist (a unique match) and
 the extraction. In the extracted netlist G carries 95 fF of wiring
-capacitance, D1 188 fF and BIAS 89 fF.
+capacitance, D1 188 fF and BIAS 89 fF (`make layout` and the ac bench's
+printout in run CI).
 
 ## Building and testing
 
-The project needs ngspice, xschem, Yosys, Icarus Verilog, Tcl with tcllib, the
-SKY130 PDK under PDK_ROOT, and `signoff`, the sign-off command installed on the
+The project needs ngspice, xschem, Yosys, Icarus Verilog, Magic, netgen,
+KLayout with its Python module (in PYTHON_EXE), Tcl with tcllib, the SKY130
+PDK under PDK_ROOT, and `signoff`, the sign-off command installed on the
 machine. `signoff` judges every row. Only a run whose last line is SIGNOFF PASS is
 signed off, and a SIGNOFF OPEN run has items still listed in `signoff/pending`.
 
@@ -140,8 +198,8 @@ signed off, and a SIGNOFF OPEN run has items still listed in `signoff/pending`.
 | `make sim CORNER=ss VDD=1.62 TEMP=-40` | ac, noise and wakeup benches at one corner (CORNER tt, ss or ff; VDD and TEMP move it) |
 | `make trim IREF=100u` | one search at tt on typical devices on the trim bench, printing the code, TRIM_DONE, TRIM_FAIL and the core current; it exits non-zero only where the search failed |
 | `make layout` | draws lna_core, runs Magic's full DRC, the kit's KLayout deck, netgen LVS and the extraction, all into build/layout |
-| `make mismatch` | the trim bench over 100 mismatch samples at tt, ss_cold and ff_hot, outside CI, with a summary in build/mismatch/summary.txt (MISMATCH_CORNERS, MISMATCH_SAMPLES and JOBS narrow it) |
-| `make crossings` | each block's shortest bench at the five crossings, then the DC code over 30 mismatch samples at every corner and crossing, outside CI, into build/crossings (CROSSINGS, CROSSINGS_BENCHES, CROSSINGS_SAMPLES and JOBS narrow it) |
+| `make mismatch` | the trim bench over 100 mismatch samples at tt, ss_cold and ff_hot, outside CI, with a summary in build/mismatch/summary.txt (MISMATCH_CORNERS, MISMATCH_SAMPLES and JOBS narrow it); about an hour on 8 cores, and it ends non-zero today, as the code's three sigma passes 30 at ss_cold |
+| `make crossings` | each block's shortest bench at the five crossings, then the DC code over 30 mismatch samples at every corner and crossing, outside CI, into build/crossings, with the report's tables at the end (CROSSINGS, CROSSINGS_BENCHES, CROSSINGS_SAMPLES and JOBS narrow it); it ends non-zero today, as the code row misses at two corners |
 | `make model` | not built yet: stops with a message (signoff/pending) |
 | `make datasheet` | not built yet: stops with a message (signoff/pending) |
 | `make test` | the test command: builds, runs the tcltest, Icarus and layout checks, then `signoff run` on every configuration in `signoff/`, with every other command of this table tried beside it (make mismatch and make crossings narrowed to two and three samples, where the code row is only reported) |
