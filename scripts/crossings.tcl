@@ -189,10 +189,15 @@ proc crossings::report {folder names spread} {
             lappend codes [dict get $figures code_fit]
             lappend starts [dict get $figures start_v]
             set channel [open $log]
-            if {[regexp -nocase {source stepping|transient op|gmin stepping failed} [read $channel]]} {
+            set output [read $channel]
+            close $channel
+            # An ngspice error voids the run, as signoff judges it.
+            if {[regexp -line {^\s*Error\M} $output]} {
+                return -code error "$log: ngspice reported an error, so the run is void"
+            }
+            if {[regexp -nocase {source stepping|transient op|gmin stepping failed} $output]} {
                 incr hard
             }
-            close $channel
         }
         if {![llength $codes]} {
             return -code error "no dac_code samples of $corner under $folder/mismatch"
@@ -296,11 +301,12 @@ proc crossings::main {arguments} {
         incr failed [crossings::run [file join $folder mismatch.log] \
             [list $config dac_code --corner [join $spread ,] -j $jobs --out [file join $folder mismatch]]]
     }
-    if {$failed} {
-        return -code error "a signoff sim run failed; see the logs in $folder"
-    }
+    # The report is printed even where a row missed, since it records the misses.
     if {"report" in $steps} {
         puts [crossings::report $folder $names $spread]
+    }
+    if {$failed} {
+        return -code error "a signoff sim run failed or a row missed; see the logs in $folder"
     }
 }
 

@@ -78,6 +78,20 @@ test crossings-13 {a corner with no samples fails the report} -body {
     crossings::report $cases {ff_cold_rhigh} {tt ss_cold}
 } -returnCodes error -match glob -result {no dac_code samples of ss_cold under *}
 
+test crossings-13.1 {a void run fails the report} -setup {
+    set void [file join [temporaryDirectory] void_run]
+    file delete -force $void
+    file copy $cases $void
+    set log [file join $void mismatch spec dac_code tt_sample_2 run.log]
+    set channel [open $log a]
+    puts $channel "Error: no such device or model name m.xdut.xref.xmpa"
+    close $channel
+} -body {
+    crossings::report $void {ff_cold_rhigh} {tt}
+} -cleanup {
+    file delete -force $void
+} -returnCodes error -match glob -result {*tt_sample_2/run.log: ngspice reported an error, so the run is void}
+
 test crossings-14 {a missing table of values fails the report} -body {
     crossings::report [file join $cases nowhere] {ff_cold_rhigh} {tt}
 } -returnCodes error -match glob -result {*values.csv: no such file; the benches step did not finish}
