@@ -111,14 +111,17 @@ logic-test: build/logic/lna_trim.v
 	tclsh tests/logic/run.tcl rtl
 	tclsh tests/logic/run.tcl gate
 
-# Every make command that the README gives, typed as a new user would.
+# Every make command that the README gives, typed as a new user would. The
+# second stage reads the last sign-off run.
 commands-test: build
 	tclsh tests/commands/run.tcl
+	tclsh tests/commands/run.tcl -after
 
 # The sign-off runs of the configurations and the commands test run side by side:
 # the system bench's four corners run on alone at the end of lna's run, and the
-# others fill the idle cores. Each writes its own log, printed in turn once all
-# have ended, and any failure fails the test.
+# others fill the idle cores. The commands that read the sign-off run follow it.
+# Each writes its own log, printed in turn once all have ended, and any failure
+# fails the test.
 test: build tcltest logic-test layout
 	@mkdir -p build
 	@tclsh tests/commands/run.tcl > build/commands-test.log 2>&1 & pids="$$!"; \
@@ -127,6 +130,7 @@ test: build tcltest logic-test layout
 	done; \
 	status=0; \
 	for pid in $$pids; do wait $$pid || status=1; done; \
+	tclsh tests/commands/run.tcl -after >> build/commands-test.log 2>&1 || status=1; \
 	for config in $(CONFIGS); do \
 	    echo "signoff run $$config"; cat build/$$(basename $$config .toml).signoff.log; \
 	done; \

@@ -1,15 +1,22 @@
 #!/usr/bin/env tclsh
-# Usage: tclsh tests/commands/run.tcl ?README?
+# Usage: tclsh tests/commands/run.tcl ?-after? ?README?
 
 proc die {message} {
   puts stderr "commands: $message"
   exit 1
 }
 
+# STAGES
+# make datasheet reads the last sign-off run, so make test runs it with -after once
+# the sign-off runs have ended, and the first stage leaves it to that one.
+set readers {datasheet}
+set after [expr {[lindex $argv 0] eq "-after"}]
+set arguments [lrange $argv $after end]
+
 set root [file normalize [file join [file dirname [info script]] .. ..]]
-set readme [expr {$argc > 0 ? [lindex $argv 0] : [file join $root README.md]}]
-if {$argc > 1} {
-  die "usage: tclsh tests/commands/run.tcl ?README?"
+set readme [expr {[llength $arguments] ? [lindex $arguments 0] : [file join $root README.md]}]
+if {[llength $arguments] > 1} {
+  die "usage: tclsh tests/commands/run.tcl ?-after? ?README?"
 }
 if {[catch {open $readme} channel]} {
   die "cannot read $readme"
@@ -96,13 +103,23 @@ set failed 0
 set running 0
 set index 0
 set later {}
+set tried 0
 foreach command $commands {
   incr index
+  set target [lindex $command 1]
   if {$command eq "make test"} {
-    puts "commands: $command runs this test"
+    if {!$after} {
+      puts "commands: $command runs this test"
+    }
     continue
   }
-  set target [lindex $command 1]
+  if {($target in $readers) != $after} {
+    if {!$after} {
+      puts "commands: $command reads the sign-off run, so it runs after it (-after)"
+    }
+    continue
+  }
+  incr tried
   if {[dict exists $narrowing $target] && ![string match *=* $command]} {
     set command "$command [dict get $narrowing $target]"
     puts "commands: narrowed to $command"
@@ -125,5 +142,8 @@ foreach {index command} $later {
 while {$running > 0} {
   vwait running
 }
-puts "commands: [llength $commands] commands, $failed failed"
+if {$after && !$tried} {
+  die "no command that reads the sign-off run in $readme"
+}
+puts "commands: $tried commands, $failed failed"
 exit [expr {$failed > 0}]
