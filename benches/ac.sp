@@ -27,5 +27,8 @@ meas ac gain_min_db min gain from=800e6 to=1000e6
 meas ac s11_max_db max s11 from=800e6 to=1000e6
 meas ac s11_900_db find s11 at=900e6
 meas ac gain_900_db find gain at=900e6
+set wr_singlescale
+set wr_vecnames
+wrdata ac.txt gain s11
 .endc
 .end
