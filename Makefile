@@ -186,9 +186,18 @@ build/layout/lvs.log: build/layout/lna_core.pex.spice build/xschem/lna_core.spic
 
 layout: build/layout/magic_drc.txt build/layout/klayout_drc.lyrdb build/layout/lvs.log
 
+# DATASHEET
+# Written from the last sign-off runs in build/signoff, with plots from their benches'
+# output. RUN_COMMIT names the commit of those runs, and the generator refuses it
+# where a tracked input's hash in the runs' reports differs.
+RUN_COMMIT ?= $(shell git rev-parse --short HEAD)
+
+datasheet: build/layout/lna_core.gds
+	PYTHON_EXE=$(PYTHON_EXE) tclsh scripts/datasheet.tcl -commit $(RUN_COMMIT)
+
 # NOT BUILT YET
 
-model datasheet:
+model:
 	@echo "make $@: not built yet, see signoff/pending"; exit 1
 
 clean:
