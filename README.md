@@ -14,9 +14,11 @@ Magic and extracted, and every bench simulates that extracted core in place of
 its schematic. Every row of the specification that has its part built is met
 at the four locked corners and at the five crossings of the operating range
 that `make crossings` runs, and the trim holds over 100 mismatch samples at
-three corners. The real-number model, the trim logic's own bench and flow, the
-last two planted faults and the datasheet are not built yet. What is not met
-or not built is listed in `signoff/pending`, which CI prints.
+three corners. The real-number model, the trim logic's own bench and flow and
+the last two planted faults are not built yet. What is not met or not built is
+listed in `signoff/pending`, which CI prints. The datasheet
+([doc/datasheet.md](doc/datasheet.md)) is written by `make datasheet` from the
+last sign-off run.
 
 ## Block diagram
 
@@ -187,7 +189,7 @@ printout in run CI).
 ## Building and testing
 
 The project needs ngspice, xschem, Yosys, Icarus Verilog, Magic, netgen,
-KLayout with its Python module (in PYTHON_EXE), Tcl with tcllib, the SKY130
+KLayout with its Python module (in PYTHON_EXE), Tcl with tcllib, gnuplot, the SKY130
 PDK under PDK_ROOT, and `signoff`, the sign-off command installed on the
 machine. `signoff` judges every row. Only a run whose last line is SIGNOFF PASS is
 signed off, and a SIGNOFF OPEN run has items still listed in `signoff/pending`.
@@ -201,7 +203,7 @@ signed off, and a SIGNOFF OPEN run has items still listed in `signoff/pending`.
 | `make mismatch` | the trim bench over 100 mismatch samples at tt, ss_cold and ff_hot, outside CI, with a summary in build/mismatch/summary.txt (MISMATCH_CORNERS, MISMATCH_SAMPLES and JOBS narrow it); about an hour on 8 cores, and it ends non-zero today, as the code's three sigma passes 30 at ss_cold |
 | `make crossings` | each block's shortest bench at the five crossings, then the DC code over 30 mismatch samples at every corner and crossing, outside CI, into build/crossings, with the report's tables at the end (CROSSINGS, CROSSINGS_BENCHES, CROSSINGS_SAMPLES and JOBS narrow it); it ends non-zero today, as the code row misses at two corners |
 | `make model` | not built yet: stops with a message (signoff/pending) |
-| `make datasheet` | not built yet: stops with a message (signoff/pending) |
+| `make datasheet` | writes doc/datasheet.md and its plots in doc/plots from the last `signoff run` of both configurations in build/signoff, at the commit RUN_COMMIT (the checkout's unless given), which must match the run's recorded inputs; it fails where a row's figure or a plot's input is missing |
 | `make test` | the test command: builds, runs the tcltest, Icarus and layout checks, then `signoff run` on every configuration in `signoff/`, with every other command of this table tried beside it (make mismatch and make crossings narrowed to two and three samples, where the code row is only reported) |
 
 CI runs `.ci/run`, which installs what it uses and calls `make test`.
