@@ -5,26 +5,37 @@ module tb_lna_trim;
   localparam int  SETTLE = 16;
   localparam real PERIOD = 100.0;                // 10 MHz tester clock
   localparam real SLACK  = 5.0;                  // allowance for gate delays in edge timing
-  localparam real FIXED  = 93.0;                 // DAC fixed part in half-LSB units
 
-  // CMP sources
-  localparam int NORMAL        = 0;
-  localparam int IREF_MISSING  = 1;
-  localparam int IREF_TOO_HIGH = 2;
+  // DAC AND COMPARATOR
+  // lna_dac has 94 fixed units, 2 units per code step and a half cell of 1 unit, and
+  // code 15 with the half cell (125 units) is the nominal 2.0 mA, so one unit is
+  // 16 uA of core current and the codes span 0.75 to 1.25 of nominal. With the 1:10
+  // replica and Rs2 twice Rs1, the comparator trips where the core current passes 20
+  // times IREF (the architecture, operation). The decision time is a budget that the
+  // flow's constraints give the comparator too.
+  localparam real UNIT_MA     = 0.016;
+  localparam real FIXED_MA    = 94 * UNIT_MA;
+  localparam real STEP_MA     = 2 * UNIT_MA;
+  localparam real HALF_MA     = UNIT_MA;
+  localparam real SENSE_RATIO = 20.0;
+  localparam real DECIDE_NS   = 10.0;
+  localparam real IREF_MA     = 0.1;             // the tester's reference
 
   logic       TRIM_CLK = 1'b0;
   logic       RST_N;
   logic       EN;
   logic       TRIM_START;
-  logic       CMP;
   logic [4:0] CODE_IN;
   logic       CODE_LOAD;
+  wire        CMP;
   wire  [4:0] CODE;
   wire        TRIM_DONE;
   wire        TRIM_FAIL;
   wire        BUSY;
   wire        LATCH;
   wire        HALF;
+  real        iref_ma;
+  real        core_ma;
 
   lna_trim dut (
     .TRIM_CLK  (TRIM_CLK),
@@ -42,23 +53,36 @@ module tb_lna_trim;
     .HALF      (HALF)
   );
 
+  lna_model_bias #(
+    .FIXED_MA   (FIXED_MA),
+    .UNIT_MA    (STEP_MA),
+    .HALF_MA    (HALF_MA),
+    .SENSE_RATIO(SENSE_RATIO),
+    .DECIDE_NS  (DECIDE_NS)
+  ) bias (
+    .EN     (EN),
+    .CODE   (CODE),
+    .HALF   (HALF),
+    .LATCH  (LATCH),
+    .IREF_MA(iref_ma),
+    .CORE_MA(core_ma),
+    .CMP    (CMP)
+  );
+
   int      failures        = 0;
-  int      unknown_outputs = 0;
   string   test_case       = "start";
   bit      clock_run       = 1'b0;
   logic    clock_idle      = 1'b0;
   bit      watch           = 1'b0;               // output monitors armed
   bit      cut_allowed     = 1'b0;               // a reset may cut a LATCH pulse
   bit      load_at_start   = 1'b0;               // CODE_LOAD is held across the start edge
-  real     target          = 120.0;              // reference in half-LSB units
-  int      cmp_source      = NORMAL;
   realtime busy_rise, busy_length, latch_rise, code_change;
   int      busy_rises      = 0;
   int      busy_falls      = 0;
   int      latch_count     = 0;
 
-  // Targets between two codes, and the clocks after TRIM_START at which EN or RST_N falls
-  real     fractions [5]    = '{0.0, 0.25, 0.5, 1.0, 1.75};
+  // Target positions inside a code step, and the clocks after TRIM_START at which EN or RST_N falls
+  real     fractions [5]    = '{0.05, 0.25, 0.5, 0.75, 0.95};
   int      abort_points [4] = '{4, 14, 17, 24};
   int      reset_points [3] = '{6, 19, 24};
 
@@ -66,6 +90,10 @@ module tb_lna_trim;
   always #(PERIOD / 2) TRIM_CLK = clock_run ? !TRIM_CLK : clock_idle;
 
   // REPORTING
+  function automatic bit near(input real value, input real expected);
+    return value > expected - 1e-9 && value < expected + 1e-9;
+  endfunction
+
   task automatic fail(input string message);
     failures++;
     $display("FAIL %s: %s (t = %0t)", test_case, message, $realtime);
@@ -73,11 +101,9 @@ module tb_lna_trim;
 
   task automatic check_known(input string where);
     // A reduction XOR is X on any X or Z bit. Icarus mis-evaluates $isunknown of a concatenation.
-    if ((^{CODE, TRIM_DONE, TRIM_FAIL, BUSY, LATCH, HALF}) === 1'bx) begin
-      unknown_outputs++;
+    if ((^{CODE, TRIM_DONE, TRIM_FAIL, BUSY, LATCH, HALF}) === 1'bx)
       fail($sformatf("unknown output %s: CODE=%b DONE=%b FAIL=%b BUSY=%b LATCH=%b HALF=%b",
                      where, CODE, TRIM_DONE, TRIM_FAIL, BUSY, LATCH, HALF));
-    end
   endtask
 
   task automatic check_reset_state(input string where);
@@ -97,19 +123,6 @@ module tb_lna_trim;
     if (BUSY !== 1'b0 || LATCH !== 1'b0 || HALF !== 1'b1)
       fail($sformatf("%s: BUSY=%b LATCH=%b HALF=%b, expected idle", where, BUSY, LATCH, HALF));
   endtask
-
-  // ANALOG STAND-IN
-  // The replica current is FIXED + 2 * CODE (+1 with the half cell) in half-LSB units.
-  // The comparator decides while LATCH is high and holds its output after LATCH falls.
-  function automatic logic decision();
-    case (cmp_source)
-      IREF_MISSING:  return 1'b1;
-      IREF_TOO_HIGH: return 1'b0;
-      default:       return (FIXED + 2.0 * CODE + (HALF ? 1.0 : 0.0)) > target;
-    endcase
-  endfunction
-
-  always @(posedge LATCH) CMP <= #10 decision();
 
   // MONITORS
   always @(CODE) code_change = $realtime;
@@ -183,20 +196,16 @@ module tb_lna_trim;
     if (CODE !== value) fail($sformatf("CODE_LOAD gave %b, expected %b", CODE, value));
   endtask
 
-  function automatic int expected_code(input real reference);
-    int result = 0;
-    for (int code = 0; code < 32; code++)
-      if (FIXED + 2.0 * code <= reference) result = code;
-    return result;
+  // The reference that puts the comparator's threshold at a position on the code scale
+  function automatic real iref_at(input real position);
+    return (FIXED_MA + STEP_MA * position) / SENSE_RATIO;
   endfunction
 
   // One whole search, TRIM_START held high past its end to show that only an edge starts one.
-  task automatic run_search(input real reference, input int source, input int expected,
-                            input logic expected_fail);
+  task automatic run_search(input real reference, input int expected, input logic expected_fail);
     int rises = busy_rises;
     int falls = busy_falls;
-    target     = reference;
-    cmp_source = source;
+    iref_ma    = reference;
     TRIM_START = 1'b1;
     for (int clock = 0; clock < SETTLE + 20 && busy_falls == falls; clock++)
       clocks(1);
@@ -209,7 +218,7 @@ module tb_lna_trim;
     if (latch_count != 5) fail($sformatf("%0d compares, expected 5", latch_count));
     if (busy_length < (SETTLE + 9) * PERIOD - SLACK || busy_length > (SETTLE + 9) * PERIOD + SLACK)
       fail($sformatf("search took %0.1f ns", busy_length));
-    check_idle($sformatf("target %0.2f", reference), expected[4:0], 1'b1, expected_fail);
+    check_idle($sformatf("IREF %0.5f mA", reference), expected[4:0], 1'b1, expected_fail);
   endtask
 
   task automatic start_and_wait(input int count);
@@ -220,15 +229,14 @@ module tb_lna_trim;
   // MAIN
   initial begin : main
     logic [4:0] held;
-    int         expected;
     real        reference;
 
     RST_N      = 1'b0;
     EN         = 1'b0;
     TRIM_START = 1'b0;
-    CMP        = 1'b0;
     CODE_IN    = 5'b00000;
     CODE_LOAD  = 1'b0;
+    iref_ma    = IREF_MA;
 
     // Reset with the clock stopped low, then high, then running
     test_case = "reset with the clock stopped";
@@ -253,6 +261,10 @@ module tb_lna_trim;
     check_reset_state("after release");
     TRIM_START = 1'b0;
     clocks(2);
+
+    // The current at code 16 with the half cell, as the receiver runs after reset
+    if (!near(core_ma, FIXED_MA + 16 * STEP_MA + HALF_MA))
+      fail($sformatf("core current %0.4f mA at the reset code", core_ma));
 
     test_case = "CODE_LOAD with the clock stopped";
     clock_run = 1'b0;
@@ -284,32 +296,38 @@ module tb_lna_trim;
     clock_run = 1'b1;
     clocks(3);
 
-    test_case = "normal searches";
+    // Every code, with the threshold at several places inside its step. The search
+    // compares with the half cell off, so the current it leaves, with the cell on, is
+    // within half a step of 20 times IREF.
+    test_case = "targets between two codes";
     for (int code = 0; code < 32; code++)
       foreach (fractions[i]) begin
-        reference = FIXED + 2.0 * code + fractions[i];
-        expected  = expected_code(reference);
-        test_case = $sformatf("normal search, target %0.2f", reference);
-        run_search(reference, NORMAL, expected, expected == 0 || expected == 31);
-        if (expected != code) fail("stand-in target table is wrong");
-        if (FIXED + 2.0 * CODE + 1.0 - reference > 1.0 || reference - (FIXED + 2.0 * CODE + 1.0) > 1.0)
-          fail($sformatf("operating current %0.1f more than half an LSB from the target",
-                         FIXED + 2.0 * CODE + 1.0));
+        reference = iref_at(code + fractions[i]);
+        test_case = $sformatf("target %0.2f codes", code + fractions[i]);
+        run_search(reference, code, code == 0 || code == 31);
+        if (core_ma - SENSE_RATIO * reference > HALF_MA + 1e-9 ||
+            SENSE_RATIO * reference - core_ma > HALF_MA + 1e-9)
+          fail($sformatf("core current %0.4f mA more than half a step from %0.4f mA", core_ma,
+                         SENSE_RATIO * reference));
       end
 
-    test_case = "target below the DAC range";
-    run_search(FIXED - 3.0, NORMAL, 0, 1'b1);
-    test_case = "target above the DAC range";
-    run_search(FIXED + 70.0, NORMAL, 31, 1'b1);
+    test_case = "nominal IREF";
+    run_search(IREF_MA, 15, 1'b0);
+    if (!near(core_ma, 2.0))
+      fail($sformatf("core current %0.4f mA at 100 uA", core_ma));
 
     test_case = "IREF missing";
-    run_search(120.0, IREF_MISSING, 0, 1'b1);
+    run_search(0.0, 0, 1'b1);
     test_case = "good search clears TRIM_FAIL";
-    run_search(120.0, NORMAL, 13, 1'b0);
+    run_search(iref_at(13.5), 13, 1'b0);
+    test_case = "IREF too small";
+    run_search(iref_at(-1.5), 0, 1'b1);
+    test_case = "good search after IREF too small";
+    run_search(iref_at(4.3), 4, 1'b0);
     test_case = "IREF too large";
-    run_search(120.0, IREF_TOO_HIGH, 31, 1'b1);
+    run_search(iref_at(33.0), 31, 1'b1);
     test_case = "good search after IREF too large";
-    run_search(140.5, NORMAL, 23, 1'b0);
+    run_search(iref_at(23.75), 23, 1'b0);
 
     test_case = "TRIM_START with EN low";
     set_en(1'b0);
@@ -319,19 +337,20 @@ module tb_lna_trim;
       start_and_wait(SETTLE + 12);
       if (busy_rises != rises) fail("search started with EN low");
       check_idle("refused", 5'd23, 1'b0, 1'b1);
+      if (!near(core_ma, 0.0)) fail("core current with EN low");
       TRIM_START = 1'b0;
       clocks(2);
     end
     set_en(1'b1);
     check_idle("EN back high", 5'd23, 1'b0, 1'b1);
     test_case = "good search after a refusal";
-    run_search(110.0, NORMAL, 8, 1'b0);
+    run_search(iref_at(8.5), 8, 1'b0);
 
     foreach (abort_points[i]) begin
       test_case = $sformatf("EN falls %0d clocks after TRIM_START", abort_points[i]);
       held = 5'b01101 + 5'(i);
       load_code(held);
-      target = 150.0;
+      iref_ma = iref_at(28.5);
       start_and_wait(abort_points[i]);
       if (BUSY !== 1'b1) fail("search not running before EN fell");
       set_en(1'b0);
@@ -345,11 +364,11 @@ module tb_lna_trim;
       check_idle("EN high again", held, 1'b0, 1'b1);
     end
     test_case = "good search after an abort";
-    run_search(100.0, NORMAL, 3, 1'b0);
+    run_search(iref_at(3.5), 3, 1'b0);
 
     foreach (reset_points[i]) begin
       test_case = $sformatf("RST_N falls %0d clocks after TRIM_START", reset_points[i]);
-      target = 130.0;
+      iref_ma = iref_at(18.5);
       start_and_wait(reset_points[i]);
       if (BUSY !== 1'b1) fail("search not running before the reset");
       cut_allowed = 1'b1;
@@ -366,11 +385,11 @@ module tb_lna_trim;
       clocks(3);
     end
     test_case = "good search after a reset";
-    run_search(146.0, NORMAL, 26, 1'b0);
+    run_search(iref_at(26.5), 26, 1'b0);
 
     test_case = "CODE_LOAD during a search";
     fork
-      run_search(121.0, NORMAL, 14, 1'b0);
+      run_search(iref_at(14.5), 14, 1'b0);
       begin
         clocks(SETTLE + 6);
         CODE_IN = 5'b00111;
@@ -386,7 +405,7 @@ module tb_lna_trim;
     CODE_LOAD = 1'b1;
     #10;
     fork
-      run_search(134.0, NORMAL, 20, 1'b0);
+      run_search(iref_at(20.5), 20, 1'b0);
       begin
         clocks(8);
         CODE_LOAD = 1'b0;
@@ -396,15 +415,16 @@ module tb_lna_trim;
     test_case = "CODE_LOAD after a search";
     load_code(5'b00101);
     check_idle("load after search", 5'b00101, 1'b1, 1'b0);
+    if (!near(core_ma, FIXED_MA + 5 * STEP_MA + HALF_MA))
+      fail($sformatf("core current %0.4f mA on the loaded code", core_ma));
 
     test_case = "end";
     clocks(2);
-    $display("unknown_outputs = %0d", unknown_outputs);
     $display("failures = %0d", failures);
     $finish(0);
   end
 
-  // A run that stalls ends without a failures line, which the runner counts as a failure.
+  // A run that stalls ends without a failures line, which counts as a failure.
   initial begin
     #20ms;
     $display("watchdog: simulation stopped in case '%s'", test_case);
