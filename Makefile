@@ -14,7 +14,7 @@ VDD ?=
 TEMP ?=
 IREF ?= 100u
 
-.PHONY: build sim trim mismatch crossings test tcltest logic-test commands-test layout model datasheet clean
+.PHONY: build sim trim mismatch crossings test tcltest logic-test commands-test layout flow model datasheet clean
 
 # BUILD
 
@@ -107,9 +107,10 @@ crossings: build
 tcltest:
 	tclsh tests/scripts/all.tcl
 
+# The logic bench and the reset test, on the RTL and on the gates. The counts are
+# judged by the logic bench's rows in signoff.
 logic-test: build/logic/lna_trim.v
-	tclsh tests/logic/run.tcl rtl
-	tclsh tests/logic/run.tcl gate
+	tclsh scripts/logic.tcl
 
 # Every make command that the README gives, typed as a new user would.
 commands-test: build
@@ -185,6 +186,12 @@ build/layout/lvs.log: build/layout/lna_core.pex.spice build/xschem/lna_core.spic
 	@echo "netgen lvs: circuits match uniquely"
 
 layout: build/layout/magic_drc.txt build/layout/klayout_drc.lyrdb build/layout/lvs.log
+
+# FLOW
+# The kit's stock OpenROAD flow on lna_trim, from the RTL, into build/flow.
+
+flow:
+	tclsh scripts/flow.tcl
 
 # NOT BUILT YET
 
