@@ -14,7 +14,7 @@ VDD ?=
 TEMP ?=
 IREF ?= 100u
 
-.PHONY: build sim trim mismatch crossings test tcltest logic-test commands-test layout model datasheet clean
+.PHONY: build sim trim mismatch crossings test tcltest logic-test commands-test layout flow model datasheet clean
 
 # BUILD
 
@@ -107,9 +107,10 @@ crossings: build
 tcltest:
 	tclsh tests/scripts/all.tcl
 
+# The logic bench and the reset test, on the RTL and on the gates. The counts are
+# judged by the logic bench's rows in signoff.
 logic-test: build/logic/lna_trim.v
-	tclsh tests/logic/run.tcl rtl
-	tclsh tests/logic/run.tcl gate
+	tclsh scripts/logic.tcl
 
 # Every make command that the README gives, typed as a new user would. The
 # second stage reads the last sign-off run.
@@ -198,6 +199,12 @@ RUN_COMMIT ?= $(shell git rev-parse --short HEAD)
 
 datasheet: build/layout/lna_core.gds
 	PYTHON_EXE=$(PYTHON_EXE) tclsh scripts/datasheet.tcl -commit $(RUN_COMMIT)
+
+# FLOW
+# The kit's stock OpenROAD flow on lna_trim, from the RTL, into build/flow.
+
+flow:
+	tclsh scripts/flow.tcl
 
 # NOT BUILT YET
 
