@@ -6,7 +6,8 @@ plan alone, by working concrete cases through it and recomputing its budgets.
 The plan carries every fix. The table gives each failing case, how serious it
 is, what was changed, and the bench or test that keeps it covered. Benches are
 the decks under ``benches/`` run by ``signoff run signoff/lna.toml``, and logic
-tests are under ``tests/logic``.
+test cases are those of the logic bench under ``tests/logic``, which the
+``logic`` bench of the same run judges.
 
 Plan review
 -----------
