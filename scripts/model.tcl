@@ -182,8 +182,8 @@ proc model::noise {table temperature reference} {
 }
 
 # The third-order term from a tone sweep: each point is {source amplitude, output
-# amplitude}, the first at small signal. The gain relative to the first is
-# 1 + 0.75 K3 A^2, fitted through the points compressed by less than the limit (dB).
+# amplitude}, the first at small signal. The gain is g (1 + 0.75 K3 A^2), fitted
+# through the points compressed by less than the limit (dB) against the first.
 proc model::compression {points limit} {
     if {[llength $points] < 3} {
         wave::fail "[llength $points] tones, at least three needed"
@@ -193,25 +193,22 @@ proc model::compression {points limit} {
         wave::fail "no small-signal tone"
     }
     set small_gain [expr {$small_out / $small_in}]
-    set numerator 0.0
-    set denominator 0.0
-    set used 0
+    set rows [list [list 1.0 [expr {$small_in * $small_in}]]]
+    set values [list $small_gain]
     foreach point [lrange $points 1 end] {
         lassign $point in out
         if {$in <= $small_in || $out <= 0} {
             wave::fail "tone amplitudes must rise from the small-signal one"
         }
-        set ratio [expr {$out / $in / $small_gain}]
-        if {abs(20 * log10($ratio)) > $limit} continue
-        set square [expr {$in * $in}]
-        set numerator [expr {$numerator + ($ratio - 1.0) * $square}]
-        set denominator [expr {$denominator + $square * $square}]
-        incr used
+        if {abs(20 * log10($out / $in / $small_gain)) > $limit} continue
+        lappend rows [list 1.0 [expr {$in * $in}]]
+        lappend values [expr {$out / $in}]
     }
-    if {$used < 2} {
-        wave::fail "$used tones within $limit dB of small signal, at least two needed"
+    if {[llength $rows] < 3} {
+        wave::fail "[expr {[llength $rows] - 1}] tones within $limit dB of small signal, at least two needed"
     }
-    return [expr {$numerator / $denominator / 0.75}]
+    lassign [model::fit $rows $values] gain slope
+    return [expr {$slope / $gain / 0.75}]
 }
 
 # Wake of the core current after the last EN rise: the delay to half the final
@@ -455,7 +452,8 @@ proc model::main {arguments} {
 
     # FIGURES
     foreach f {800 900 1000} {
-        set transistors [expr {20 * log10(hypot({*}[model::point $chain [expr {$f * 1e6}]]))}]
+        lassign [model::point $chain [expr {$f * 1e6}]] re im
+        set transistors [expr {20 * log10(hypot($re, $im))}]
         puts [format "transistors gain at %d MHz: %.4f dB, model %.4f dB" $f $transistors [dict get $figures gain_${f}_db]]
         set error($f) [expr {[dict get $figures gain_${f}_db] - $transistors}]
     }
