@@ -14,7 +14,7 @@ VDD ?=
 TEMP ?=
 IREF ?= 100u
 
-.PHONY: build sim trim mismatch crossings test tcltest logic-test commands-test layout model datasheet clean
+.PHONY: build sim trim model mismatch crossings test tcltest logic-test commands-test layout datasheet clean
 
 # BUILD
 
@@ -74,6 +74,28 @@ trim: build
 	    tail -5 build/signoff/trim.log; echo "make trim: the search left no record"; exit 1; \
 	fi; \
 	tclsh scripts/trim.tcl $$records -outcome 1
+
+# MODEL
+# Fits the model from its block runs at one corner, runs it in Icarus and checks it
+# against the transistors. The fitted parameters and the figures are printed from the
+# bench's own record, and signoff's verdict on the model rows decides the exit status.
+model: build
+	@rm -rf build/signoff/model
+	@mkdir -p build/signoff
+	@echo "signoff sim signoff/lna.toml model --corner $(SIGNOFF_CORNER) $(AT) -j 1 (log in build/signoff/model.log)"
+	@signoff sim signoff/lna.toml model --corner $(SIGNOFF_CORNER) $(AT) -j 1 --out build/signoff/model > build/signoff/model.log 2>&1; \
+	status=$$?; \
+	records=$$(ls build/signoff/model/spec/model/*/command.log 2>/dev/null); \
+	if [ $$(echo $$records | wc -w) -ne 1 ]; then \
+	    tail -5 build/signoff/model.log; echo "make model: the model bench left no record"; exit 1; \
+	fi; \
+	grep -E '^(parameter|transistors) ' $$records; \
+	grep -E '^(gain_error_db|gain_error_800_db|gain_error_1000_db|iip3_dbm|p1db_dbm) = ' $$records; \
+	grep '^row ' build/signoff/model.log; \
+	if [ $$status -ne 0 ] || grep -q '^row .*\(not measured\|missed\)' build/signoff/model.log \
+	    || [ $$(grep -cE '^(gain_error_db|gain_error_800_db|gain_error_1000_db|iip3_dbm|p1db_dbm) = ' $$records) -ne 5 ]; then \
+	    echo "make model: the model bench failed (see $$records)"; exit 1; \
+	fi
 
 # MISMATCH
 # The trim bench's search over many samples, outside CI, JOBS ngspice runs at a
@@ -188,7 +210,7 @@ layout: build/layout/magic_drc.txt build/layout/klayout_drc.lyrdb build/layout/l
 
 # NOT BUILT YET
 
-model datasheet:
+datasheet:
 	@echo "make $@: not built yet, see signoff/pending"; exit 1
 
 clean:

@@ -70,11 +70,11 @@ vfhalf fhalf_s 0 {vddd}
 rfhalf fhalf_s fhalf 50
 vfbusy fbusy_s 0 0
 rfbusy fbusy_s fbusy 50
-vflatch flatch_s 0 0
+vflatch flatch_s 0 dc 0 pwl(0 0 1 0)
 rflatch flatch_s flatch 50
 * The code pins follow vcode, whose value in volts is the code, so that a DC sweep
 * runs through the codes from one operating point to the next.
-vcode fcode 0 0
+vcode fcode 0 dc 0 pwl(0 0 1 0)
 bfc0 fc0_s 0 v = {vddd} * (floor(v(fcode) + 0.5) - 2 * floor(floor(v(fcode) + 0.5) / 2))
 bfc1 fc1_s 0 v = {vddd} * (floor((v(fcode) + 0.5) / 2) - 2 * floor((v(fcode) + 0.5) / 4))
 bfc2 fc2_s 0 v = {vddd} * (floor((v(fcode) + 0.5) / 4) - 2 * floor((v(fcode) + 0.5) / 8))
@@ -164,8 +164,10 @@ let yout_re = real(yout)
 let yout_im = imag(yout)
 wrdata model_yout.txt yout_re yout_im
 
-* GM AGAINST CURRENT
-* Four codes either side of the DC code, for the exponent of gm in the core current.
+* GAIN AGAINST CURRENT
+* Four codes either side of the DC code, for the exponent of the transconductance from
+* the source's open-circuit voltage in the core current. The input match moves with gm,
+* so this exponent is well below that of gm alone.
 alter vhold acmag = 0
 alter vsf acmag = 1
 foreach step -4 4
@@ -181,8 +183,8 @@ foreach step -4 4
   let current = @r.xfix.xdegen.rloss[i]
   set current = "$&current"
   ac lin 1 900e6 900e6
-  let gm = abs(-i(vhold) / (v(xfix.g) - v(xfix.s1)))
-  echo "fit gm $current $&gm"
+  let transfer = abs(i(vhold))
+  echo "fit transfer $current $&transfer"
 end
 
 * NOISE OF THE WHOLE CHAIN
@@ -190,6 +192,26 @@ alter vs acmag = 2
 noise v(rfout) vs lin 21 800e6 1000e6
 setplot previous
 wrdata model_noise.txt inoise_spectrum
+
+* COMPARATOR DECISION
+* Three decisions as the search makes them, three codes below, above and below the
+* DC code, so that the second and third each move CMP whatever state the output latch
+* took in the operating point. Every LATCH pulse is 20 ns long and rises 100 ns after
+* its code step, as in the search, because the sense drop settles slowly at ss_cold.
+* Steps are held to 0.1 ns: at 0.5 ns the latch missed a decision at tt with three
+* codes of overdrive.
+let below = $code - 3
+let above = $code + 3
+set below = "$&below"
+set above = "$&above"
+alter vfhalf dc = 0
+alter vfbusy dc = $high
+alter ifiref dc = 100e-6
+alter @vcode[pwl] = [ 0 $below 60n $below 60.5n $above 200n $above 200.5n $below ]
+alter @vflatch[pwl] = [ 0 0 20n 0 20.2n $high 40n $high 40.2n 0 160n 0 160.2n $high 180n $high 180.2n 0 300n 0 300.2n $high 320n $high 320.2n 0 ]
+save v(flatch) v(fcmp)
+tran 0.05n 325n 0 0.1n
+wrdata model_decide.txt v(flatch) v(fcmp)
 echo "fit done"
 .endc
 .end

@@ -44,7 +44,7 @@ endmodule
 // Compression is a third-order term on the source voltage, y = Av (v + K3 v^3), and the
 // noise factor is a parabola in x about F_REF_HZ. After EN rises the gain follows the
 // core current, which starts after WAKE_DELAY_NS with a share WAKE_EXCESS above its
-// final value that decays with WAKE_TAU_NS, and gm goes as the current to GM_EXPONENT.
+// final value that decays with WAKE_TAU_NS, as the current to GAIN_EXPONENT.
 module lna_model_rf #(
   parameter real F_REF_HZ    = 900e6,
   parameter real IN_A0       = 0.0,
@@ -69,7 +69,7 @@ module lna_model_rf #(
   parameter real WAKE_DELAY_NS = 0.0,
   parameter real WAKE_EXCESS = 0.0,
   parameter real WAKE_TAU_NS = 1.0,
-  parameter real GM_EXPONENT = 1.0
+  parameter real GAIN_EXPONENT = 1.0
 ) (
   input  logic EN,
   input  real  FREQ_HZ,
@@ -132,7 +132,7 @@ module lna_model_rf #(
     if (!EN || $realtime - awake_since < WAKE_DELAY_NS)
       wake_scale = 0.0;
     else
-      wake_scale = (1.0 + WAKE_EXCESS * $exp(-($realtime - awake_since - WAKE_DELAY_NS) / WAKE_TAU_NS)) ** GM_EXPONENT;
+      wake_scale = (1.0 + WAKE_EXCESS * $exp(-($realtime - awake_since - WAKE_DELAY_NS) / WAKE_TAU_NS)) ** GAIN_EXPONENT;
   end
 
   // OUTPUTS
@@ -175,7 +175,7 @@ module lna_model #(
   parameter real WAKE_DELAY_NS = 0.0,
   parameter real WAKE_EXCESS   = 0.0,
   parameter real WAKE_TAU_NS   = 1.0,
-  parameter real GM_EXPONENT   = 1.0
+  parameter real GAIN_EXPONENT = 1.0
 ) (
   input  logic       EN,
   input  logic [4:0] CODE,
@@ -208,7 +208,7 @@ module lna_model #(
     .OUT_G0(OUT_G0), .OUT_G2(OUT_G2), .OUT_C_F(OUT_C_F), .OUT_B3(OUT_B3),
     .K3(K3), .NF_F0(NF_F0), .NF_F1(NF_F1), .NF_F2(NF_F2),
     .WAKE_DELAY_NS(WAKE_DELAY_NS), .WAKE_EXCESS(WAKE_EXCESS), .WAKE_TAU_NS(WAKE_TAU_NS),
-    .GM_EXPONENT(GM_EXPONENT)
+    .GAIN_EXPONENT(GAIN_EXPONENT)
   ) rf (
     .EN(EN), .FREQ_HZ(FREQ_HZ), .AMPLITUDE(AMPLITUDE),
     .GAIN_DB(GAIN_DB), .OUT_AMPLITUDE(OUT_AMPLITUDE), .IM3_AMPLITUDE(IM3_AMPLITUDE), .NF_DB(NF_DB)

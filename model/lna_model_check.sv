@@ -25,7 +25,7 @@ module lna_model_check;
 
   lna_model #(
     .FIXED_MA(FIXED_MA), .UNIT_MA(UNIT_MA), .HALF_MA(HALF_MA),
-    .SENSE_RATIO(SENSE_RATIO),
+    .SENSE_RATIO(SENSE_RATIO), .DECIDE_NS(DECIDE_NS),
     .F_REF_HZ(F_REF_HZ),
     .IN_A0(IN_A0), .IN_A2(IN_A2), .IN_B1(IN_B1), .IN_B3(IN_B3),
     .CORE_GM(CORE_GM), .CORE_R2(CORE_R2), .CORE_I1(CORE_I1),
@@ -33,7 +33,7 @@ module lna_model_check;
     .OUT_G0(OUT_G0), .OUT_G2(OUT_G2), .OUT_C_F(OUT_C_F), .OUT_B3(OUT_B3),
     .K3(K3), .NF_F0(NF_F0), .NF_F1(NF_F1), .NF_F2(NF_F2),
     .WAKE_DELAY_NS(WAKE_DELAY_NS), .WAKE_EXCESS(WAKE_EXCESS), .WAKE_TAU_NS(WAKE_TAU_NS),
-    .GM_EXPONENT(GM_EXPONENT)
+    .GAIN_EXPONENT(GAIN_EXPONENT)
   ) dut (
     .EN(en), .CODE(code), .HALF(half), .LATCH(latch), .IREF_MA(iref_ma),
     .FREQ_HZ(freq_hz), .AMPLITUDE(amplitude),

@@ -265,6 +265,37 @@ proc model::wake {table enable current final} {
         WAKE_EXCESS [expr {$sign * exp($intercept)}] WAKE_TAU_NS [expr {-1.0 / $slope}]]
 }
 
+# Comparator delay, from the rise of LATCH through its mid-level to CMP's crossing of
+# its own, averaged over the given decisions (indices of LATCH rises), each of which
+# must move CMP to the level listed with it (1 or 0).
+proc model::decide {table latch output decisions} {
+    set times [wave::scale $table]
+    set latches [wave::column $table $latch]
+    set outputs [wave::column $table $output]
+    set high [tcl::mathfunc::max {*}$latches]
+    set level [expr {0.5 * ($high + [tcl::mathfunc::min {*}$latches])}]
+    set rises [wave::crossings $times $latches $level rise]
+    set middle [expr {0.5 * ([tcl::mathfunc::max {*}$outputs] + [tcl::mathfunc::min {*}$outputs])}]
+    set delays {}
+    foreach {index expected} $decisions {
+        if {$index >= [llength $rises]} {
+            wave::fail "LATCH rises [llength $rises] times, decision $index is missing"
+        }
+        set rise [lindex $rises $index]
+        set next [expr {$index + 1 < [llength $rises] ? [lindex $rises $index+1] : [lindex $times end]}]
+        set direction [expr {$expected ? "rise" : "fall"}]
+        set edges [lmap t [wave::crossings $times $outputs $middle $direction] {
+            if {$t <= $rise || $t >= $next} continue
+            set t
+        }]
+        if {[llength $edges] != 1} {
+            wave::fail "CMP does not $direction once after LATCH rise $index"
+        }
+        lappend delays [expr {([lindex $edges 0] - $rise) * 1e9}]
+    }
+    return [expr {[tcl::mathop::+ {*}$delays] / double([llength $delays])}]
+}
+
 # Core current against code, {code current} pairs in A: the fixed part and one step, in mA.
 proc model::code {points} {
     set rows [set values {}]
@@ -409,8 +440,8 @@ proc model::main {arguments} {
     dict set parameters K3 [model::compression $tones 3.0]
 
     set parameters [dict merge $parameters [model::wake [wave::read model_wake.txt] v(en) @r.xdut.xdegen.rloss\[i\] $core]]
-    lassign [dict get $ac gm] low high
-    dict set parameters GM_EXPONENT [expr {log([lindex $high 1] / [lindex $low 1]) / log([lindex $high 0] / [lindex $low 0])}]
+    lassign [dict get $ac transfer] low high
+    dict set parameters GAIN_EXPONENT [expr {log([lindex $high 1] / [lindex $low 1]) / log([lindex $high 0] / [lindex $low 0])}]
 
     set sweep [wave::read model_code.txt]
     set parameters [dict merge $parameters [model::code [lmap c [wave::scale $sweep] i [wave::column $sweep sweep] {list $c $i}]]]
@@ -418,6 +449,8 @@ proc model::main {arguments} {
     dict set parameters HALF_MA [expr {($half_on - $half_off) * 1e3}]
     lassign [model::one $ac sense] sense_core sense_iref sense_drop reference_drop
     dict set parameters SENSE_RATIO [expr {$sense_core / $sense_iref * $reference_drop / $sense_drop}]
+
+    dict set parameters DECIDE_NS [model::decide [wave::read model_decide.txt] v(flatch) v(fcmp) {1 1 2 0}]
 
     # MODEL RUN
     set channel [open lna_model_fit.svh w]

@@ -155,6 +155,46 @@ test model-17 {a record without an EN rise fails} -body {
     model::wake [wave::read $path] v(en) current 2e-3
 } -returnCodes error -match glob -result {*never rises*}
 
+# COMPARATOR
+
+# LATCH rises at 20, 80 and 140 ns; CMP follows each rise after the given delays (ns)
+# to the given levels, starting from a level of its own.
+proc decisions {name start levels delays} {
+    set rows {}
+    for {set step 0} {$step <= 1700} {incr step} {
+        set t [expr {($step + 0.5) * 0.1e-9}]
+        set latch 0.0
+        set cmp $start
+        foreach rise {20e-9 80e-9 140e-9} level $levels delay $delays {
+            if {$t >= $rise && $t < $rise + 20e-9} {
+                set latch 1.8
+            }
+            if {$t >= $rise + $delay * 1e-9} {
+                set cmp [expr {$level * 1.8}]
+            }
+        }
+        lappend rows [list $t $latch $cmp]
+    }
+    return [wave::read [table_file $name {time v(flatch) v(fcmp)} $rows]]
+}
+
+test model-26 {the decision delay is the mean of a rise and a fall} -body {
+    format %.2f [model::decide [decisions model26.txt 0.0 {0 1 0} {1.0 2.0 4.0}] v(flatch) v(fcmp) {1 1 2 0}]
+} -result {3.00}
+
+test model-27 {the same delays in the other order give the same mean} -body {
+    format %.2f [model::decide [decisions model27.txt 0.0 {0 1 0} {1.0 4.0 2.0}] v(flatch) v(fcmp) {1 1 2 0}]
+} -result {3.00}
+
+test model-28 {a decision that goes the wrong way fails} -body {
+    model::decide [decisions model28.txt 1.0 {1 0 1} {1.0 2.0 2.0}] v(flatch) v(fcmp) {1 1 2 0}
+} -returnCodes error -match glob -result {*does not rise once after LATCH rise 1*}
+
+test model-29 {a missing decision fails} -body {
+    set path [table_file model29.txt {time v(flatch) v(fcmp)} {{0 0 0} {1e-9 1.8 0} {2e-9 1.8 1.8}}]
+    model::decide [wave::read $path] v(flatch) v(fcmp) {1 1 2 0}
+} -returnCodes error -match glob -result {*decision 1 is missing*}
+
 # CODE
 
 test model-18 {the fixed part and the step of the DAC, in mA} -body {
