@@ -118,22 +118,27 @@ module lna_model_rf #(
   endfunction
 
   // WAKE
-  // The scale is updated every nanosecond while the core current settles.
+  // The scale is updated every nanosecond for twenty time constants after the delay,
+  // then held at 1, so an idle model leaves no events behind.
   initial begin
     awake_since = 0.0;
     wake_scale = 0.0;
   end
 
-  always @(posedge EN)
+  always @(posedge EN) begin
     awake_since = $realtime;
-
-  always begin
-    #1;
-    if (!EN || $realtime - awake_since < WAKE_DELAY_NS)
-      wake_scale = 0.0;
-    else
-      wake_scale = (1.0 + WAKE_EXCESS * $exp(-($realtime - awake_since - WAKE_DELAY_NS) / WAKE_TAU_NS)) ** GAIN_EXPONENT;
+    wake_scale = 0.0;
+    while (EN && $realtime - awake_since < WAKE_DELAY_NS + 20.0 * WAKE_TAU_NS) begin
+      #1;
+      if (EN && $realtime - awake_since >= WAKE_DELAY_NS)
+        wake_scale = (1.0 + WAKE_EXCESS * $exp(-($realtime - awake_since - WAKE_DELAY_NS) / WAKE_TAU_NS)) ** GAIN_EXPONENT;
+    end
+    if (EN)
+      wake_scale = 1.0;
   end
+
+  always @(negedge EN)
+    wake_scale = 0.0;
 
   // OUTPUTS
   always @* begin
