@@ -101,7 +101,7 @@ set vout = "$&vout"
 let core_dc = @r.xdut.xdegen.rloss[i]
 set core_dc = "$&core_dc"
 echo "fit dc_code $code"
-echo "fit core_ma $core_dc"
+echo "fit core $core_dc"
 
 * CODE SWEEP
 * Codes 1, 6, 11, 16, 21, 26 and 31, which set every bit both ways, with the half

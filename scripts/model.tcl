@@ -391,7 +391,6 @@ proc model::simulate {root folder name} {
 }
 
 proc model::main {arguments} {
-    variable pi
     foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_TEMP} {
         if {![info exists ::env($name)] || $::env($name) eq ""} {
             wave::fail "$name is not set"
@@ -409,11 +408,11 @@ proc model::main {arguments} {
 
     # BLOCK RUNS
     set ac [model::simulate $root $folder model_ac]
-    set tran [model::simulate $root $folder model_tran]
+    model::simulate $root $folder model_tran
 
     # FITS
     set code [expr {int([lindex [model::one $ac dc_code] 0])}]
-    set core [lindex [model::one $ac core_ma] 0]
+    set core [lindex [model::one $ac core] 0]
     set parameters [dict create F_REF_HZ $reference DC_CODE $code]
 
     set table [wave::read model_ac.txt]
