@@ -11,12 +11,14 @@ macro wakes, so that the gain is final within 300 ns of EN.
 
 Every block is a transistor schematic except lna_core, which is drawn with
 Magic and extracted, and every bench simulates that extracted core in place of
-its schematic. Every row of the specification that has its part built is met
-at the four locked corners and at the five crossings of the operating range
-that `make crossings` runs, and the trim holds over 100 mismatch samples at
-three corners. The real-number model, the trim logic's own bench and flow and
-the last two planted faults are not built yet. What is not met or not built is
-listed in `signoff/pending`, which CI prints. The datasheet
+its schematic. Every row of the specification is met at the four locked
+corners, and the transistor rows also at the five crossings of the operating
+range that `make crossings` runs. The trim holds over 100 mismatch samples at
+three corners. A real-number model in SystemVerilog, fitted at each corner
+from block runs, predicts the gain over the band and gives IIP3 and P1dB, and
+the trim logic has its own bench around the model and goes through the kit's
+stock OpenROAD flow. What is not met is listed in `signoff/pending`, which CI
+prints. The datasheet
 ([doc/datasheet.md](doc/datasheet.md)) is written by `make datasheet` from the
 last sign-off run.
 
