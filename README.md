@@ -267,9 +267,15 @@ in all (12.7 minutes of CPU). The model's NF is within 0.01 dB of the noise
 bench. No row compares the model's wake with the transistors. It is the time
 until the gain stays within 1 dB of the gain at the DC operating point, and it
 differs from the wakeup bench by -53 to +74 ns (tt to ss_cold), because the
-model follows the core current alone and the wakeup bench takes its final
-value from the last ten periods of its record. At ss_cold the core current is
-still 18 % above its DC value 400 ns after EN.
+model follows the core current alone. At ss_cold the core current is still
+about 50 % above its DC value 250 ns after EN, and the fitted power of the current,
+taken within four codes of the DC code, puts the gain more than 1 dB high
+until 270 ns. On transistors the gain at 250 ns is only 0.56 dB above the ac
+bench's 26.17 dB at 900 MHz, and falls to 26.20 dB at 500 ns (the wakeup
+bench's record at ss_cold in the CI run of commit 4fcf370, 2026-12-25).
+The wakeup bench's final value, 26.19 dB, lies within 0.02 dB of the ac
+bench's, so its 195.6 ns stands, and the model's wake is a pessimistic
+estimate far from the DC point.
 
 ### Planted fault of the model
 
