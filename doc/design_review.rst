@@ -162,9 +162,8 @@ Review of the first cut and the drawn core's plan
 The first cut, the plan for the drawn core and the faster sign-off run were
 read again with hand calculations, and the first cut was run at five
 crossings and from a settled power-down. Each case below was worked through
-the design. Every fix is in it except DR17's, whose model is not built yet,
-and DR21's falls short at two corners; both are listed in
-``signoff/pending``. No limit was eased.
+the design. Every fix is in it, but DR21's falls short at two corners and is
+listed in ``signoff/pending``. No limit was eased.
 
 .. list-table::
    :header-rows: 1
@@ -206,11 +205,13 @@ and DR21's falls short at two corners; both are listed in
      - A model whose gain is fitted to the same corner's transistor gain can
        never miss its 900 MHz agreement, even when it is 0.55 dB and 0.94 dB
        off at 800 and 1000 MHz.
-     - The model's parameters come from block runs (tank impedance, core gm,
-       input network), so its 900 MHz gain is a prediction, and the band
-       edges are compared too.
-     - not built yet: the model and its bench are listed in
-       ``signoff/pending``
+     - The model's parameters come from block runs (tank impedance, core gm
+       and output admittance, input network), and none from the whole
+       chain's gain, so its 900 MHz gain is a prediction, and the band edges
+       are compared too.
+     - ``model`` bench at every corner, rows model_gain, model_gain_800 and
+       model_gain_1000 (errors -0.023 to +0.038 dB in run M1 of the README's
+       Model section)
    * - DR18
      - serious
      - A trim bench that starts each decision from an operating point hides
