@@ -292,3 +292,77 @@ unchanged, and the release comes earlier. The wake from a settled power-down
 grew with it, to 195.6 ns at ss_cold (from 154.4) and 182.2 ns at ss, 85 C,
 res low (from 108.9), still within the 250 ns aimed at (signoff sim of the
 wakeup bench at the four corners and five crossings, 2026-12-25).
+
+Model bench: a latch decision lost to the step size
+---------------------------------------------------
+
+The model bench's comparator transient first allowed steps of up to 0.5 ns.
+At tt the latch then missed a decision with three codes of overdrive, because
+it regenerates inside one step. The transient now holds its steps to 0.1 ns
+(model bench at tt, 2026-12-25).
+
+Model bench: decisions ahead of the sense drop
+----------------------------------------------
+
+The model bench first raised LATCH 35 ns after each code step. At ss_cold the
+sense drop had not followed the step by then, so CMP kept its old state and
+the fitted decision delay was void. Each LATCH now rises 100 ns after its code
+step, as in the search (model bench at ss_cold, 2026-12-25).
+
+Model: gain against core current
+--------------------------------
+
+The model's wake first scaled the gain with M1's gm, which goes as the core
+current to the power 0.68, and gave 391 ns at ss_cold. The input match moves
+with gm too, so the gain from the source goes as the current to about 0.35 to
+0.39. The exponent is now fitted on the transfer from the source to the core's
+output current, four codes either side of the DC code (model bench at the four
+corners, 2026-12-25).
+
+Model: compression fitted against a compressed reference
+--------------------------------------------------------
+
+The tone sweep's gains were first taken relative to the -40 dBm tone, which is
+itself slightly compressed, so a pure cubic came back 0.5 % small. The fit now
+takes the small-signal gain as a free coefficient (model bench at tt,
+2026-12-25).
+
+Model bench run time
+--------------------
+
+A tester sink with compliance on the open IREF pin doubled the time of every
+operating point, and a DC sweep through all 32 codes took 82 s. The fixture
+now switches in a 100 uA sink behind 30 pF only for the sense drops, and the
+sweep uses seven codes that set every bit both ways, so a corner takes 2.7 to
+3.5 minutes of one thread (model bench at the four corners, 2026-12-25).
+
+Reset test: inputs at their reset levels from time zero
+--------------------------------------------------------
+
+The reset test first counted five unknown outputs on the RTL and none on the
+gates. Its inputs started at their reset levels at time zero, so the RTL
+flops' negedge RST_N never fired, while the kit's gate models clear on the
+level. The test now leaves every input unknown for 1 ns after power-up and then
+drives RST_N low, as a tester does (logic bench, 2026-12-25).
+
+Flow: slow and fast corners swapped
+-----------------------------------
+
+The flow's first settings took ss at 100 C as the slow corner and ff at -40 C
+as the fast one. The kit's views show the reverse: at 1.60 V inv_1 is about
+24 % slower at -40 C than at 100 C, and at 1.95 V about 8 % slower at -40 C.
+The flow now times ss at -40 C and 1.60 V and ff at 100 C and 1.95 V.
+
+Flow: hold slack eaten by extraction
+------------------------------------
+
+With a hold margin of 0.1 ns in the flow's repair, the fast corner ended at
+0.09 ns of hold slack on TRIM_DONE's flop after extraction. The margin is now
+0.2 ns, which leaves 0.186 ns (flow bench, 2026-12-25).
+
+Flow: slack report of a path group with a space
+-----------------------------------------------
+
+The flow script first failed on its slack report, because OpenSTA names the
+set_max_delay group "path delay", with a space. The reader now takes group
+names with spaces and still fails on any other line.
