@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each note gives a failure met while building the first cut, its cause and the
+Each note gives a failure met while building the design, its cause and the
 fix. Figures are from the schematic at the corner named.
 
 Leakage in power-down
