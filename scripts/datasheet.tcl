@@ -371,7 +371,7 @@ proc datasheet::source {config row} {
     }
     switch -- $bench {
         model {return "model"}
-        logic {return "lna_trim RTL with the model, Icarus"}
+        logic {return "lna_trim RTL and gates with the model, Icarus"}
         flow {return "lna_trim, stock OpenROAD flow"}
     }
     if {![llength $drawn]} {
