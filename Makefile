@@ -142,12 +142,14 @@ commands-test: build
 
 # The sign-off runs of the configurations and the commands test run side by side:
 # the system bench's four corners run on alone at the end of lna's run, and the
-# others fill the idle cores. The commands that read the sign-off run follow it.
+# others fill the idle cores. The commands test runs at a lower priority, because
+# lna's run is the longest path and the commands test ends well within it. The
+# commands that read the sign-off run follow it.
 # Each writes its own log, printed in turn once all have ended, and any failure
 # fails the test.
 test: build tcltest logic-test layout
 	@mkdir -p build
-	@tclsh tests/commands/run.tcl > build/commands-test.log 2>&1 & pids="$$!"; \
+	@nice -n 10 tclsh tests/commands/run.tcl > build/commands-test.log 2>&1 & pids="$$!"; \
 	for config in $(CONFIGS); do \
 	    signoff run $$config > build/$$(basename $$config .toml).signoff.log 2>&1 & pids="$$pids $$!"; \
 	done; \

@@ -71,8 +71,9 @@ schematic, with the other blocks from their xschem netlists and the estimated
 loads of the wires between them; `signoff` words such a row "met on the
 schematic", because the other blocks are not drawn. None comes from the model.
 The figures at the four corners are from the whole `.ci/run` on a clean clone
-on 2026-12-25 (run CI below), at the circuit of this commit; each row's limit
-is the specification's.
+of commit d4ff095 on 2026-12-25 (run CI below), at the circuit of this commit;
+each row's limit is the specification's. `signoff run signoff/lna.toml` ended
+SIGNOFF PASS in that run.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | bench |
 |---|---|---|---|---|---|---|
@@ -100,6 +101,24 @@ ss_hot and ff_hot, the codes of its DC search. The NF stretch row (at most
 signoff/lna_core.toml`) ends SIGNOFF PASS in the same run: no DRC error, an
 LVS match, and the core's NF in its RF surroundings with the bias fed through
 a source impedance (row nf_core) of at most 2.98 dB.
+
+The model's rows and the logic's rows of the same run:
+
+| row | limit | tt | ss_cold | ss_hot | ff_hot | source |
+|---|---|---|---|---|---|---|
+| model gain less the transistors', 900 MHz | -0.5 to 0.5 dB | 0.038 | 0.029 | 0.035 | 0.036 | model |
+| the same at 800 MHz (project row) | -0.5 to 0.5 dB | -0.015 | -0.018 | -0.016 | -0.008 | model |
+| the same at 1000 MHz (project row) | -0.5 to 0.5 dB | -0.019 | -0.016 | -0.023 | -0.019 | model |
+| IIP3 (reported) | (none) | -8.44 dBm | -8.65 dBm | -8.65 dBm | -7.49 dBm | model |
+| P1dB (reported) | (none) | -18.05 dBm | -18.26 dBm | -18.26 dBm | -17.11 dBm | model |
+| failed checks of the logic bench | at most 0 | 0 | | | | Icarus, RTL and gates |
+| outputs unknown after reset | at most 0 | 0 | | | | Icarus, RTL and gates |
+| routing and antenna violations | at most 0 | 0 | | | | OpenROAD flow |
+| worst setup slack, slow and fast | at least 0 ns | 5.596 | | | | OpenROAD flow |
+| worst hold slack, slow and fast | at least 0 ns | 0.186 | | | | OpenROAD flow |
+
+The three planted faults of the configuration (sense_switch_polarity,
+tank_cap_doubled and trim_decide_edge) each failed their row in the same run.
 
 ### Targets set for the extracted core
 
@@ -136,22 +155,28 @@ row comparator-resolution).
 ### Verification cost
 
 The whole `.ci/run` on a clean clone with the specification's folder beside it
-and an empty HOME took 1461 s (24.4 minutes) on 8 cores on 2026-12-25 (run
-CI), with the commands test and both configurations side by side. Minutes of
-one ngspice thread each bench took in that run, from its run folders' file
-times (so a run that shared the machine counts its waiting too):
+and an empty HOME took 1829 s (30.5 minutes) on 8 cores on 2026-12-25 (run
+CI, commit d4ff095), with the commands test and both configurations side by
+side; that is over the 30 minutes aimed at, so the commands test now runs at a
+lower priority than the sign-off runs. Minutes of one ngspice thread each bench took in run
+CI, from its run folders' file times (so a run that shared the machine counts
+its waiting too):
 
 | bench | runs | minutes in all | longest run |
 |---|---|---|---|
-| system | 4 | 53.8 | 13.6 (ss_cold) |
-| trim | 40 | 45.5 | 2.1 |
-| wakeup | 4 | 23.1 | 5.8 |
-| restore | 4 | 6.2 | 2.0 |
-| power | 1 | 3.0 | 3.0 |
-| powerdown | 1 | 1.7 | 1.7 |
-| ac, noise | 8 | 3.2 | 0.5 |
-| drift, stability, refloop, startup | 16 | 1.7 | 0.3 |
-| core_noise (lna_core) | 4 | 0.3 | 0.1 |
+| system | 4 | 68.8 | 17.6 (ss_cold) |
+| trim | 40 | 51.9 | 2.2 |
+| wakeup | 4 | 26.7 | 6.8 |
+| model | 4 | 18.4 | 4.8 |
+| restore | 4 | 7.0 | 2.2 |
+| flow (two cores) | 1 | 3.2 | 3.2 |
+| power | 1 | 3.2 | 3.2 |
+| powerdown | 1 | 1.8 | 1.8 |
+| ac, noise | 8 | 4.0 | 0.6 |
+| drift, stability, refloop, startup, logic | 17 | 1.9 | 0.3 |
+
+The system bench took 13.6 minutes at ss_cold in the run before the model and
+flow benches were added; beside them it took 17.6.
 
 On a quiet machine one trim sample takes 34 s at ss_cold (two runs at once)
 and `make trim IREF=100u` 41 s. In the CI run `make trim` took 132 s beside
@@ -384,7 +409,7 @@ signed off, and a SIGNOFF OPEN run has items still listed in `signoff/pending`.
 | `make mismatch` | the trim bench over 100 mismatch samples at tt, ss_cold and ff_hot, outside CI, with a summary in build/mismatch/summary.txt (MISMATCH_CORNERS, MISMATCH_SAMPLES and JOBS narrow it); about an hour on 8 cores, and it ends non-zero today, as the code's three sigma passes 30 at ss_cold |
 | `make crossings` | each block's shortest bench at the five crossings, then the DC code over 30 mismatch samples at every corner and crossing, outside CI, into build/crossings, with the report's tables at the end (CROSSINGS, CROSSINGS_BENCHES, CROSSINGS_SAMPLES and JOBS narrow it); it ends non-zero today, as the code row misses at two corners |
 | `make flow` | the stock OpenROAD flow on lna_trim into build/flow, printing the violations and the worst slack at the slow and fast corners |
-| `make model CORNER=ss TEMP=-40` | the model bench at one corner (CORNER, VDD and TEMP as for make sim): fits the model from its block runs, runs it in Icarus and prints the fitted parameters, the gain errors at 800, 900 and 1000 MHz, IIP3 and P1dB; it exits non-zero where a run fails or a model row misses; 2.7 to 3.5 minutes of one thread |
+| `make model` | the model bench at one corner (CORNER, default tt, VDD and TEMP as for make sim): fits the model from its block runs, runs it in Icarus and prints the fitted parameters, the gain errors at 800, 900 and 1000 MHz, IIP3 and P1dB; it exits non-zero where a run fails or a model row misses; 2.7 to 3.5 minutes of one thread on a quiet machine |
 | `make datasheet` | writes doc/datasheet.md and its plots in doc/plots from the last `signoff run` of both configurations in build/signoff, at the commit RUN_COMMIT (the checkout's unless given), which must match the run's recorded inputs; it fails where a row's figure or a plot's input is missing |
 | `make test` | the test command: builds, runs the tcltest, Icarus and layout checks, then `signoff run` on every configuration in `signoff/`, with every other command of this table tried beside it (make mismatch and make crossings narrowed to two and three samples, where the code row is only reported) and make datasheet after it, as it reads the runs |
 
