@@ -412,6 +412,12 @@ proc model::main {arguments} {
 
     # FITS
     set code [expr {int([lindex [model::one $ac dc_code] 0])}]
+
+    # The exponent fit steps four codes either side of the DC code, and the
+    # decisions three, so nearer the DAC's ends those runs are void.
+    if {$code < 4 || $code > 27} {
+        wave::fail "DC code $code leaves no room for the fits' code steps (4 to 27)"
+    }
     set core [lindex [model::one $ac core] 0]
     set parameters [dict create F_REF_HZ $reference DC_CODE $code]
 

@@ -264,6 +264,12 @@ transistors' at 900 MHz (model.gain_error_db, row model_gain) and at 800 and
 held to the same 0.5 dB), with model.iip3_dbm and model.p1db_dbm (reported
 rows). Every figure of this bench is the model's and is named model.*.
 
+The decision and exponent fits step the code three and four codes either side
+of the DC code, so a DC code below 4 or above 27 stops the bench with an
+error rather than a figure. The four corners give codes 6 to 23, but a
+mismatch run of this bench at ss_cold could reach that end (see DR21 in the
+design review).
+
 The model's NF (model.nf_max_db) comes from .noise with the logic held still.
 ngspice has no periodic noise analysis, so the noise of the clocked parts (the
 comparator and the logic) is an estimate from .noise of their static state.
