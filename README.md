@@ -158,7 +158,9 @@ The whole `.ci/run` on a clean clone with the specification's folder beside it
 and an empty HOME took 1829 s (30.5 minutes) on 8 cores on 2026-12-25 (run
 CI, commit d4ff095), with the commands test and both configurations side by
 side; that is over the 30 minutes aimed at, so the commands test now runs at a
-lower priority than the sign-off runs. Minutes of one ngspice thread each bench took in run
+lower priority than the sign-off runs. With that, the whole run took 1670 s
+(27.8 minutes) on 2026-12-25 (run CI2, commit 79cbb96), while a `make model`
+at tt also ran on the machine; both configurations ended SIGNOFF PASS. Minutes of one ngspice thread each bench took in run
 CI, from its run folders' file times (so a run that shared the machine counts
 its waiting too):
 
