@@ -144,9 +144,8 @@ commands-test: build
 # the system bench's four corners run on alone at the end of lna's run, and the
 # others fill the idle cores. The commands test runs at a lower priority, because
 # lna's run is the longest path and the commands test ends well within it. The
-# commands that read the sign-off run follow it.
-# Each writes its own log, printed in turn once all have ended, and any failure
-# fails the test.
+# commands that read the sign-off run follow it. Each writes its own log, printed
+# in turn once all have ended, and any failure fails the test.
 test: build tcltest logic-test layout
 	@mkdir -p build
 	@nice -n 10 tclsh tests/commands/run.tcl > build/commands-test.log 2>&1 & pids="$$!"; \
