@@ -315,12 +315,7 @@ proc model::code {points} {
 
 # Lines 'fit NAME values...' of an ngspice log, as a dict of lists of value lists.
 proc model::fits {path} {
-    if {![file readable $path]} {
-        wave::fail "$path: no such file"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [wave::text $path]
     set found [dict create]
     foreach line [split $text \n] {
         if {[regexp -nocase {^\s*error|error:|timestep too small|singular matrix|no convergence} $line]} {

@@ -6,15 +6,20 @@ proc wave::fail {message} {
 
 # READING
 
-# The decks set wr_singlescale and wr_vecnames, so a file is one line of vector
-# names and then one row of numbers a point.
-proc wave::read {path} {
+proc wave::text {path} {
     if {![file readable $path]} {
         wave::fail "$path: no such file"
     }
     set channel [open $path r]
     set text [::read $channel]
     close $channel
+    return $text
+}
+
+# The decks set wr_singlescale and wr_vecnames, so a file is one line of vector
+# names and then one row of numbers a point.
+proc wave::read {path} {
+    set text [wave::text $path]
 
     set lines [lmap line [split $text \n] {
         if {[string trim $line] eq ""} continue
