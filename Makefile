@@ -140,20 +140,31 @@ commands-test: build
 	tclsh tests/commands/run.tcl
 	tclsh tests/commands/run.tcl -after
 
-# The sign-off runs of the configurations and the commands test run side by side:
-# the system bench's four corners run on alone at the end of lna's run, and the
-# others fill the idle cores. The commands test runs at a lower priority, because
-# lna's run is the longest path and the commands test ends well within it. The
-# commands that read the sign-off run follow it. Each writes its own log, printed
-# in turn once all have ended, and any failure fails the test.
+# The sign-off runs of the configurations run side by side: the system bench's four
+# corners run on alone at the end of lna's run, and the others fill the idle cores.
+# On BESIDE_CORES cores or more the commands test runs beside them at a lower
+# priority, because lna's run is the longest path and the commands test ends well
+# within it. On fewer cores it was starved past signoff's 30-minute time-out there,
+# so it runs after the sign-off runs, CORES commands at a time. The commands that
+# read the sign-off run follow it. Each writes its own log, printed in turn once all
+# have ended, and any failure fails the test.
+CORES ?= $(shell nproc)
+BESIDE_CORES ?= 8
+
 test: build tcltest logic-test layout
 	@mkdir -p build
-	@nice -n 10 tclsh tests/commands/run.tcl > build/commands-test.log 2>&1 & pids="$$!"; \
+	@pids=""; \
+	if [ $(CORES) -ge $(BESIDE_CORES) ]; then \
+	    nice -n 10 tclsh tests/commands/run.tcl > build/commands-test.log 2>&1 & pids="$$!"; \
+	fi; \
 	for config in $(CONFIGS); do \
 	    signoff run $$config > build/$$(basename $$config .toml).signoff.log 2>&1 & pids="$$pids $$!"; \
 	done; \
 	status=0; \
 	for pid in $$pids; do wait $$pid || status=1; done; \
+	if [ $(CORES) -lt $(BESIDE_CORES) ]; then \
+	    tclsh tests/commands/run.tcl -jobs $(CORES) > build/commands-test.log 2>&1 || status=1; \
+	fi; \
 	tclsh tests/commands/run.tcl -after >> build/commands-test.log 2>&1 || status=1; \
 	for config in $(CONFIGS); do \
 	    echo "signoff run $$config"; cat build/$$(basename $$config .toml).signoff.log; \

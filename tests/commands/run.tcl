@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# Usage: tclsh tests/commands/run.tcl ?-after? ?README?
+# Usage: tclsh tests/commands/run.tcl ?-after? ?-jobs N? ?README?
 
 proc die {message} {
   puts stderr "commands: $message"
@@ -8,15 +8,34 @@ proc die {message} {
 
 # STAGES
 # make datasheet reads the last sign-off run, so make test runs it with -after once
-# the sign-off runs have ended, and the first stage leaves it to that one.
+# the sign-off runs have ended, and the first stage leaves it to that one. -jobs
+# bounds the commands that run at a time (default: all of them).
 set readers {datasheet}
-set after [expr {[lindex $argv 0] eq "-after"}]
-set arguments [lrange $argv $after end]
+set after 0
+set jobs 0
+set arguments {}
+for {set index 0} {$index < [llength $argv]} {incr index} {
+  set argument [lindex $argv $index]
+  switch -- $argument {
+    -after {
+      set after 1
+    }
+    -jobs {
+      set jobs [lindex $argv [incr index]]
+      if {![string is integer -strict $jobs] || $jobs < 1} {
+        die "-jobs takes a count of at least 1, not '$jobs'"
+      }
+    }
+    default {
+      lappend arguments $argument
+    }
+  }
+}
 
 set root [file normalize [file join [file dirname [info script]] .. ..]]
 set readme [expr {[llength $arguments] ? [lindex $arguments 0] : [file join $root README.md]}]
 if {[llength $arguments] > 1} {
-  die "usage: tclsh tests/commands/run.tcl ?-after? ?README?"
+  die "usage: tclsh tests/commands/run.tcl ?-after? ?-jobs N? ?README?"
 }
 if {[catch {open $readme} channel]} {
   die "cannot read $readme"
@@ -122,6 +141,9 @@ foreach command $commands {
   incr tried
   if {[dict exists $narrowing $target] && ![string match *=* $command]} {
     set command "$command [dict get $narrowing $target]"
+    if {$jobs > 0 && [regexp {JOBS=(\d+)} $command -> count] && $count > $jobs} {
+      regsub {JOBS=\d+} $command JOBS=$jobs command
+    }
     puts "commands: narrowed to $command"
   }
   if {$target in {build layout}} {
@@ -132,12 +154,22 @@ foreach command $commands {
     lappend later $index $command
   }
 }
-foreach {index command} $later {
+proc start {index command} {
+  global logs running
   set log [open [file join $logs $index.log] w]
   set channel [open "|$command 2>@1" r]
   fconfigure $channel -blocking 0
   fileevent $channel readable [list started $index $command $channel $log [clock milliseconds]]
   incr running
+}
+
+foreach {index command} $later {
+  if {$jobs > 0} {
+    while {$running >= $jobs} {
+      vwait running
+    }
+  }
+  start $index $command
 }
 while {$running > 0} {
   vwait running
