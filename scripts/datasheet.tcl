@@ -137,7 +137,7 @@ proc datasheet::config {root path} {
     }
     set all [concat $included $entries]
 
-    set config [dict create path $path name [file rootname [file tail $path]] kind "" rows {} corners {} \
+    set config [dict create root $root path $path name [file rootname [file tail $path]] kind "" rows {} corners {} \
         drawn {} cells {} benches {}]
     foreach entry $all {
         set values [dict get $entry values]
@@ -374,13 +374,45 @@ proc datasheet::source {config row} {
         logic {return "lna_trim RTL and gates with the model, Icarus"}
         flow {return "lna_trim, stock OpenROAD flow"}
     }
-    if {![llength $drawn]} {
-        return "schematics"
+    if {![dict exists $config benches $bench deck]} {
+        datasheet::fail "[dict get $config path]: row [dict get $row name] names bench $bench, which has no deck"
     }
-    if {[dict get $config kind] eq "analog"} {
-        return "extracted [join $drawn {, }] in schematic surroundings"
+    set holds [datasheet::holds [file join [dict get $config root] [dict get $config benches $bench deck]]]
+    set extracted [lmap cell $drawn {expr {$cell in [dict get $holds blocks] ? $cell : [continue]}}]
+    if {![llength $extracted]} {
+        return [dict get $holds text]
     }
-    return "extracted [join $drawn {, }], other blocks schematic"
+    return "extracted [join $extracted {, }]; [dict get $holds text]"
+}
+
+# What a deck simulates, from the subcircuits that it instantiates: the whole
+# macro with the logic's cells, the analog blocks around the RTL in Icarus, the
+# analog blocks with the logic held by kit buffers, or the named blocks alone.
+proc datasheet::holds {deck} {
+    set instances {}
+    set text [regsub -all {\n\+} [datasheet::slurp $deck] " "]
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^x\S*\s} $line]} {
+            set words [regexp -all -inline {\S+} $line]
+            set names [lmap word [lrange $words 1 end] {expr {[string first = $word] < 0 ? $word : [continue]}}]
+            lappend instances [lindex $names end]
+        }
+    }
+    set macro {lna_core lna_feed lna_casc lna_degen lna_tank lna_ref lna_dac lna_comp lna_wake}
+    if {"lna_top" in $instances} {
+        return [dict create blocks [concat $macro lna_trim] text "every other block schematic, lna_trim's synthesised cells on transistors"]
+    }
+    if {"lna_trim_cosim" in $instances} {
+        return [dict create blocks $macro text "every other analog block schematic, lna_trim's RTL in Icarus through d_cosim"]
+    }
+    if {"lna_top_held" in $instances} {
+        return [dict create blocks $macro text "every other analog block schematic, the logic held by kit buffers"]
+    }
+    set blocks [lsort -unique [lmap name $instances {expr {[string match lna_* $name] ? $name : [continue]}}]]
+    if {![llength $blocks]} {
+        datasheet::fail "$deck: instantiates no block of the macro"
+    }
+    return [dict create blocks $blocks text "[join $blocks { and }] schematic alone"]
 }
 
 # PENDING LIST
@@ -894,7 +926,19 @@ proc datasheet::document {runs plots missing} {
         }
     }
     set drawn [dict get $main config drawn]
-    lappend lines "Every circuit figure comes from a transistor simulation in which [join $drawn {, }] is its extracted layout and every other block its schematic, because [dict get $main config path] gives [join $drawn {, }] a layout and the run's netlists show the extracted core in place. signoff words such a row \"met on the schematic\" only because the other blocks are not drawn. Rows of the model and the logic name their own source." ""
+    set cells {}
+    set cosim {}
+    dict for {bench values} [dict get $main config benches] {
+        if {[dict exists $values deck]} {
+            set text [dict get [datasheet::holds [file join [dict get $main config root] [dict get $values deck]]] text]
+            if {[string match *synthesised* $text]} {
+                lappend cells $bench
+            } elseif {[string match *d_cosim* $text]} {
+                lappend cosim $bench
+            }
+        }
+    }
+    lappend lines "The source of each circuit figure names what its bench's deck holds. [join $drawn {, }] is its extracted layout wherever the deck holds it, because [dict get $main config path] gives it a layout and the run's netlists show the extraction in place, and every other analog block is its schematic. The logic is held still by kit buffers where it does nothing, runs as its RTL in Icarus through d_cosim in the [join $cosim {, }] bench, and runs as its synthesised cells on transistors only in the [join $cells {, }] benches. signoff words a row \"met on the schematic\" because those blocks are not drawn. Rows of the model and the logic name their own source." ""
 
     set model {}
     foreach result [dict get $main result rows] {

@@ -161,13 +161,44 @@ test datasheet-rows-1 {the full case: every locked row, the worst figures and th
     }
     list [llength [dict get $result rows]] [status_of $result gain] [status_of $result trim] \
         [status_of $result model_gain] [status_of $result flow_hold] [status_of $result iip3] [status_of $result area] \
-        [dict get $sources gain] [dict get $sources model_gain] [dict get $sources flow_setup] [dict get $sources area]
-} -result {31 {met 21.47338 ss_hot} {met 2.063 {ss_hot sample 4}} {met 0.34 ss_hot} {met 0.081 tt} {reported {} {}} {reported 8837.6231 {the bounding box of lna_core}} {extracted lna_core, other blocks schematic} model {lna_trim, stock OpenROAD flow} {drawn layout of lna_core}}
+        [dict get $sources gain] [dict get $sources model_gain] [dict get $sources flow_setup] [dict get $sources area] \
+        [dict get $sources trim] [dict get $sources system] [dict get $sources refloop]
+} -result {31 {met 21.47338 ss_hot} {met 2.063 {ss_hot sample 4}} {met 0.34 ss_hot} {met 0.081 tt} {reported {} {}} {reported 8837.6231 {the bounding box of lna_core}} {extracted lna_core; every other analog block schematic, the logic held by kit buffers} model {lna_trim, stock OpenROAD flow} {drawn layout of lna_core} {extracted lna_core; every other analog block schematic, lna_trim's RTL in Icarus through d_cosim} {extracted lna_core; every other block schematic, lna_trim's synthesised cells on transistors} {lna_casc and lna_ref schematic alone}}
 
 test datasheet-rows-2 {the drawn core's own configuration} -body {
     set result [case_rows $full signoff/lna_core.toml]
     list [status_of $result nf_core] [dict get [lindex [dict get $result rows] 0] source]
-} -result {{met 2.9778 ss_hot} {extracted lna_core in schematic surroundings}}
+} -result {{met 2.9778 ss_hot} {extracted lna_core; every other analog block schematic, the logic held by kit buffers}}
+
+# WHAT A DECK HOLDS
+
+proc deck {name text} {
+    return [makeFile "title\n$text\n.end" $name]
+}
+
+test datasheet-holds-1 {a deck of lna_top on two lines, with parameters after the cell} -body {
+    dict get [datasheet::holds [deck whole.sp "xdut vdd 0 a b\n+ c lna_top iref={iref}"]] text
+} -result {every other block schematic, lna_trim's synthesised cells on transistors}
+
+test datasheet-holds-2 {the RTL through d_cosim beside the analog blocks} -body {
+    dict get [datasheet::holds [deck cosim.sp "xanalog a b lna_analog\nxtrim a b c lna_trim_cosim"]] text
+} -result {every other analog block schematic, lna_trim's RTL in Icarus through d_cosim}
+
+test datasheet-holds-3 {the logic held by kit buffers} -body {
+    dict get [datasheet::holds [deck held.sp "XDUT a b lna_top_held"]] blocks
+} -result {lna_core lna_feed lna_casc lna_degen lna_tank lna_ref lna_dac lna_comp lna_wake}
+
+test datasheet-holds-4 {blocks alone, with kit devices beside them} -body {
+    datasheet::holds [deck alone.sp "xb vdd 0 en iu lna_ref\nxp a b c d sky130_fd_pr__pfet_01v8 L=1 W=2\nxc vdd 0 i en v lna_casc"]
+} -result {blocks {lna_casc lna_ref} text {lna_casc and lna_ref schematic alone}}
+
+test datasheet-holds-5 {a deck with no block of the macro fails} -body {
+    datasheet::holds [deck none.sp "r1 a b 1k\nxp a b c d sky130_fd_pr__pfet_01v8 L=1 W=2"]
+} -returnCodes error -match glob -result {*instantiates no block of the macro*}
+
+test datasheet-holds-6 {a missing deck fails} -body {
+    datasheet::holds [file join [temporaryDirectory] no_such_deck.sp]
+} -returnCodes error -match glob -result {*no such file*}
 
 test datasheet-rows-3 {a missed row stays missed and is printed so} -body {
     set folder [edited_case missed {
