@@ -36,11 +36,12 @@ xdegen S1 VSS lna_degen
 xref VDD VSS ENI IU ICAS READY lna_ref
 xcasc VDD VSS ICAS ENI VCAS lna_casc
 xdac VDD VSS IU CODE0 CODE1 CODE2 CODE3 CODE4 HALF BOOST ENI BIAS lna_dac
-xwake VDD VSS EN READY BUSY ENI ENB FS BOOST lna_wake
+xwake VDD VSS EN READY BUSY VCAS ICAS BIAS ENI ENB FS BOOST lna_wake
 xcomp VDD VSS LATCH BUSY SNS IREF CMP lna_comp
-cw_bias BIAS VSS 30f
+cw_bias BIAS VSS 45f
 cw_sns SNS VSS 20f
-cw_vcas VCAS VSS 20f
+cw_vcas VCAS VSS 40f
+cw_icas ICAS VSS 30f
 cw_iref IREF VSS 40f
 cw_fs FS VSS 30f
 cw_boost BOOST VSS 40f

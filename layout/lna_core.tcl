@@ -293,7 +293,16 @@ set sense_top [expr {$row_switch + 6.0}]
 rect m2 [expr {$middle - 0.3}] [lindex $cascode_bar 0] [expr {$middle + 0.3}] $sense_top
 
 # fast-start switch: G in the middle, BIAS on the outer stripes
-switch_pair fast $switch_x $row_mirror
+# It is the one lvt device, drawn here rather than through switch_pair, whose
+# boost switches stay nfet_01v8.
+device fast sky130_fd_pr__nfet_01v8_lvt $switch_x $row_mirror [dict create w 5 l 0.15 nf 2 guard 0]
+rect m1 [expr {$switch_x - 0.385}] [expr {$row_mirror - 2.89}] [expr {$switch_x + 1.06}] [expr {$row_mirror - 2.66}]
+rect m1 [expr {$switch_x + 0.095}] [expr {$row_mirror + 2.66}] [expr {$switch_x + 1.06}] [expr {$row_mirror + 2.89}]
+rect m1 [expr {$switch_x + 0.76}] [expr {$row_mirror - 2.89}] [expr {$switch_x + 1.06}] [expr {$row_mirror + 2.89}]
+via1 $switch_x [expr {$row_mirror - 2.35}] [expr {$row_mirror - 0.3}]
+foreach stripe [list [expr {$switch_x - 0.48}] [expr {$switch_x + 0.48}]] {
+    via1 $stripe [expr {$row_mirror + 0.3}] [expr {$row_mirror + 2.35}]
+}
 rect m1 [expr {$switch_x - 1.2}] -2.89 [expr {$switch_x - 0.9}] 2.89
 rect m1 [expr {$switch_x - 1.2}] -2.89 [expr {$switch_x - 0.385}] -2.66
 rect m1 [expr {$switch_x - 1.2}] 2.66 [expr {$switch_x + 0.095}] 2.89

@@ -190,13 +190,14 @@ C {lab_pin.sym} 2320 150 0 1 {name=l76 lab=VSS}
 C {lab_pin.sym} 2300 120 0 0 {name=l77 lab=VSS}
 T {a copy of Mr for the trim: carries M1 / 10
 only while the sense switch is closed} 2360 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 -300 0 0 {name=Mfs L=0.15 W=10 nf=2 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 -300 0 0 {name=Mfs L=0.15 W=10 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 -330 0 1 {name=l78 lab=BIAS}
 C {lab_pin.sym} 380 -300 0 0 {name=l79 lab=FS}
 C {lab_pin.sym} 420 -300 0 1 {name=l80 lab=VSS}
 C {lab_pin.sym} 420 -270 0 1 {name=l81 lab=G}
-T {fast-start switch across Rb: 10 um, under 150 ohm
-at 0.8 V Vgs, 15 fF on the gate when open} 460 -320 0 0 0.2 0.2 {}
+T {fast-start switch across Rb: lvt, because with its source at BIAS
+nfet_01v8 is in subthreshold at ss, -40 C (3.4 kohm);
+lvt gives 0.14 to 0.6 kohm with FS at VDD} 460 -320 0 0 0.2 0.2 {}
