@@ -33,8 +33,9 @@ set wr_vecnames
 * record must reach.
 print dc_core_ma > wake_dc.txt
 
-* The records run about 150 ns past the one-shot's end at ss and 85 C, the
-* latest corner, so that their last periods hold the DC current.
+* The records run about 300 ns past the one-shot's end at ss and 85 C, the
+* latest corner, because G settles its last millivolt through Rb with 130 to
+* 200 ns.
 save v(vdd) v(en) v(rfout) v(src) @r.xdut.xdegen.rloss[i] v(xdut.xanalog.fs)
 + v(xdut.xanalog.boost) v(xdut.xanalog.ready) v(xdut.xanalog.vcas) v(xdut.xanalog.bias) v(xdut.xanalog.g)
 

@@ -293,8 +293,8 @@ set sense_top [expr {$row_switch + 6.0}]
 rect m2 [expr {$middle - 0.3}] [lindex $cascode_bar 0] [expr {$middle + 0.3}] $sense_top
 
 # fast-start switch: G in the middle, BIAS on the outer stripes
-# It is the one lvt device, drawn here rather than through switch_pair, whose
-# boost switches stay nfet_01v8.
+# The switch is lvt, so it is placed here rather than through switch_pair, which
+# draws the boost switches in nfet_01v8.
 device fast sky130_fd_pr__nfet_01v8_lvt $switch_x $row_mirror [dict create w 5 l 0.15 nf 2 guard 0]
 rect m1 [expr {$switch_x - 0.385}] [expr {$row_mirror - 2.89}] [expr {$switch_x + 1.06}] [expr {$row_mirror - 2.66}]
 rect m1 [expr {$switch_x + 0.095}] [expr {$row_mirror + 2.66}] [expr {$switch_x + 1.06}] [expr {$row_mirror + 2.89}]
