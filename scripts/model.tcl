@@ -213,7 +213,9 @@ proc model::compression {points limit} {
 
 # Wake of the core current after the last EN rise: the delay to half the final
 # current, then the excess over the final value, fitted as E exp(-t / tau) over the
-# points between 1 and 30 % of excess after the peak.
+# points between 1 and 30 % of excess after the peak. The excess takes the sign of
+# the largest deviation, because the record's last point can sit in the small step
+# that the fast-start switch leaves as it opens.
 proc model::wake {table enable current final} {
     set times [wave::scale $table]
     set enables [wave::column $table $enable]
@@ -238,14 +240,15 @@ proc model::wake {table enable current final} {
 
     set peak $start
     set extreme 0.0
+    set sign -1.0
     foreach t $times i $currents {
         if {$t < $start} continue
         if {abs($i / $final - 1.0) > $extreme} {
             set extreme [expr {abs($i / $final - 1.0)}]
             set peak $t
+            set sign [expr {$i >= $final ? 1.0 : -1.0}]
         }
     }
-    set sign [expr {[lindex $currents end] >= $final ? 1.0 : -1.0}]
     set rows [set values {}]
     foreach t $times i $currents {
         if {$t < $peak} continue

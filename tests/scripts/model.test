@@ -146,6 +146,21 @@ test model-15 {a wake from below gives a negative excess} -body {
     list [expr {abs([dict get $result WAKE_EXCESS] + 0.25) < 0.0025}] [format %.2f [dict get $result WAKE_TAU_NS]]
 } -result {1 100.00}
 
+test model-15b {a wake from above whose record ends in a small step below the final value} -body {
+    set rows {}
+    for {set step 0} {$step <= 800} {incr step} {
+        set t [expr {$step * 0.5e-9}]
+        set en [expr {$t < 20e-9 ? 0.0 : 1.8}]
+        set i [expr {$t < 100e-9 ? 0.0 : 2e-3 * (1.0 + 0.25 * exp(-($t - 100e-9) / 100e-9))}]
+        if {$t > 380e-9} {
+            set i [expr {$i - 2e-3 * 0.01}]
+        }
+        lappend rows [list $t $en $i]
+    }
+    set result [model::wake [wave::read [table_file model15b.txt {time v(en) current} $rows]] v(en) current 2e-3]
+    list [expr {abs([dict get $result WAKE_EXCESS] - 0.25) < 0.0025}] [format %.2f [dict get $result WAKE_TAU_NS]]
+} -result {1 100.00}
+
 test model-16 {a current that never starts fails} -body {
     model::wake [wake_record model16.txt 0.25] v(en) current 6e-3
 } -returnCodes error -match glob -result {*never reaches half*}
