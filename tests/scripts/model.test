@@ -153,7 +153,7 @@ test model-15b {a wake from above whose record ends in a small step below the fi
         set en [expr {$t < 20e-9 ? 0.0 : 1.8}]
         set i [expr {$t < 100e-9 ? 0.0 : 2e-3 * (1.0 + 0.25 * exp(-($t - 100e-9) / 100e-9))}]
         if {$t > 380e-9} {
-            set i [expr {$i - 2e-3 * 0.01}]
+            set i [expr {$i - 2e-3 * 0.03}]
         }
         lappend rows [list $t $en $i]
     }
