@@ -176,7 +176,7 @@ build/layout/lna_core.gds: layout/lna_core.tcl layout/routes.tcl
 	rm -f $@
 	$(MAGIC) layout/lna_core.tcl < /dev/null > $(@D)/draw.log 2>&1
 	@grep -q '^LAYOUT WRITTEN' $(@D)/draw.log && test -s $@ || { echo "the layout script stopped (see $(@D)/draw.log)"; exit 1; }
-	@grep '^offset\|^route' $(@D)/draw.log
+	@grep '^offset\|^route\|^gate' $(@D)/draw.log
 
 build/layout/lna_core_flat.gds: build/layout/lna_core.gds layout/flatten.py
 	$(PYTHON_EXE) layout/flatten.py $< $@
@@ -212,7 +212,15 @@ build/layout/lvs.log: build/layout/lna_core.pex.spice build/xschem/lna_core.spic
 	mv $@.part $@
 	@echo "netgen lvs: circuits match uniquely"
 
-layout: build/layout/magic_drc.txt build/layout/klayout_drc.lyrdb build/layout/lvs.log
+# The benches take M1's gate resistance from m1_gate_ohm in spice/lna_top.spice, which
+# must equal the layout script's printed estimate.
+build/layout/gate.txt: build/layout/lna_core.gds spice/lna_top.spice scripts/gatecheck.tcl
+	rm -f $@
+	tclsh scripts/gatecheck.tcl build/layout/draw.log spice/lna_top.spice > $@.part
+	@mv $@.part $@
+	@cat $@
+
+layout: build/layout/magic_drc.txt build/layout/klayout_drc.lyrdb build/layout/lvs.log build/layout/gate.txt
 
 # DATASHEET
 # Written from the last sign-off runs in build/signoff, with plots from their benches'

@@ -9,7 +9,7 @@ vddd vddd 0 {vddd}
 * RF SOURCE AND LOAD
 vs src 0 dc 0 ac 2
 rs src in 50
-xlg in rfin gate_coil
+xlg in rfin rf_feed
 cmix rfout 0 50f
 
 * enabled

@@ -1,12 +1,19 @@
 * Off-chip parts and tester pins around lna_top, shared by the top-level benches.
 .include ../spice/lna_top.spice
 
-* GATE COIL
-* 22 nH at Q = 30 (900 MHz), in the 50 ohm line ahead of RFIN
-.subckt gate_coil A B
-l1 A loss 22n
-r1 loss B 4.147
-.ends gate_coil
+* RF FEED
+* The gate coil in the 50 ohm line ahead of RFIN (Q = 30 at 900 MHz) and the
+* pad with its ESD protection, which the match is designed for. A bench that
+* drives RFIN with no coil still takes the pad.
+.subckt rf_feed A RFIN
+l1 A loss 21.2n
+r1 loss RFIN 3.996
+xpad RFIN rf_pad
+.ends rf_feed
+
+.subckt rf_pad RFIN
+cpad RFIN 0 200f
+.ends rf_pad
 
 .param iref = 100u
 

@@ -10,11 +10,12 @@ vddd vddd 0 {vddd}
 * RF SOURCE AND LOAD
 vs src 0 dc 0 ac 1
 rs src in 50
-xlg in rfin gate_coil
+xlg in rfin rf_feed
 cmix rfout 0 50f
 
 * CORE AND ITS RF SURROUNDINGS
-xfeed 0 rfin g bias enb lna_feed
+xfeed 0 rfin gin bias enb lna_feed
+rgate gin g {m1_gate_ohm}
 xcore 0 g s1 rfout vcas bias sns fs boost lna_core
 xdegen s1 0 lna_degen
 xtank vdd rfout lna_tank
@@ -41,11 +42,11 @@ rvddd vddd 0 1meg
 .control
 op
 repeat 3
-  let source = v(bias) + (v(bias_s) - v(bias)) * 2e-3 / @r.xdegen.rloss[i]
+  let source = v(bias) + (v(bias_s) - v(bias)) * 2e-3 / (@r.xtank.rloss[i] + @r.xtank.xrdeq.rbody[i])
   alter vbias dc = $&source
   op
 end
-let core_ma = 1e3 * @r.xdegen.rloss[i]
+let core_ma = 1e3 * (@r.xtank.rloss[i] + @r.xtank.xrdeq.rbody[i])
 print core_ma
 noise v(rfout) vs lin 21 800e6 1000e6
 setplot previous

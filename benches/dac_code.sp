@@ -10,7 +10,7 @@ vtarget target 0 {20 * iref}
 
 vs src 0 0
 rs src in 50
-xlg in rfin gate_coil
+xlg in rfin rf_feed
 cmix rfout 0 50f
 
 * The logic holds still here (no TRIM_CLK edge, TRIM_START low, CODE_LOAD high), so kit buffers
@@ -33,7 +33,7 @@ let amp_offset_mv = 1e3 * (v(xdut.xanalog.xref.va) - v(xdut.xanalog.xref.vb))
 let copy_pct = 100 * (@m.xdut.xanalog.xref.xmpo.msky130_fd_pr__pfet_01v8_lvt[id] / @m.xdut.xanalog.xref.xmpa.msky130_fd_pr__pfet_01v8_lvt[id] - 1)
 let iu_ua = 1e6 * @m.xdut.xanalog.xdac.xmd.msky130_fd_pr__pfet_01v8[id]
 let mirror_pct = 100 * (iu_ua / (8 * ref_ua * (1 + copy_pct / 100)) - 1)
-let core16_ma = 1e3 * @r.xdut.xdegen.rloss[i]
+let core16_ma = 1e3 * (@r.xdut.xanalog.xtank.rloss[i] + @r.xdut.xanalog.xtank.xrdeq.rbody[i])
 let core_per_iu = 1e3 * core16_ma / iu_ua
 * The start-up's node S, near 0 V once the start-up has let go
 let start_v = v(xdut.xanalog.xref.s)
@@ -47,7 +47,7 @@ set target = "$&target"
 * LINE THROUGH CODES 0 AND 31
 alter vci4 dc = 0
 op
-let core = @r.xdut.xdegen.rloss[i]
+let core = (@r.xdut.xanalog.xtank.rloss[i] + @r.xdut.xanalog.xtank.xrdeq.rbody[i])
 set low = "$&core"
 alter vci0 dc = $high
 alter vci1 dc = $high
@@ -55,7 +55,7 @@ alter vci2 dc = $high
 alter vci3 dc = $high
 alter vci4 dc = $high
 op
-let core = @r.xdut.xdegen.rloss[i]
+let core = (@r.xdut.xanalog.xtank.rloss[i] + @r.xdut.xanalog.xtank.xrdeq.rbody[i])
 set top = "$&core"
 let fit = 31 * ($target - $low) / ($top - $low)
 set fit = "$&fit"
@@ -85,7 +85,7 @@ foreach trial $below $above
   alter vci3 dc = $&b3
   alter vci4 dc = $&b4
   op
-  let core = @r.xdut.xdegen.rloss[i]
+  let core = (@r.xdut.xanalog.xtank.rloss[i] + @r.xdut.xanalog.xtank.xrdeq.rbody[i])
   let miss = abs(core - $target) / $target
   echo "code $trial core_ma $&core"
   if miss < $error

@@ -10,7 +10,7 @@ vtarget target 0 {20 * iref}
 
 vs src 0 0
 rs src in 50
-xlg in rfin gate_coil
+xlg in rfin rf_feed
 cmix rfout 0 50f
 
 * The logic holds still here (no TRIM_CLK edge, TRIM_START low, CODE_LOAD high), so kit buffers
@@ -40,7 +40,7 @@ foreach trial 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 2
   alter vci3 dc = $&b3
   alter vci4 dc = $&b4
   op
-  let core = @r.xdut.xdegen.rloss[i]
+  let core = (@r.xdut.xanalog.xtank.rloss[i] + @r.xdut.xanalog.xtank.xrdeq.rbody[i])
   let miss = abs(core - $target) / $target
   echo "code $trial core_ma $&core"
   if miss < $error

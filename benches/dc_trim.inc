@@ -1,7 +1,7 @@
 * Sets the code whose core current lies nearest 2.0 mA, by a successive
 * approximation on operating points through the CODE_LOAD restore path, as a
 * trim would leave it. The deck names its code sources vci0 to vci4, holds
-* CODE_LOAD high, and reads the core current through the source coil's loss.
+* CODE_LOAD high, and reads the core current, M1's, as the tank's DC current.
 * Control variables (set) are used because vectors stay behind in each op's plot.
 .control
 op
@@ -30,7 +30,7 @@ foreach step 16 8 4 2 1 -1 0
     alter vci3 dc = $&b3
     alter vci4 dc = $&b4
     op
-    let core = @r.xdut.xdegen.rloss[i]
+    let core = (@r.xdut.xanalog.xtank.rloss[i] + @r.xdut.xanalog.xtank.xrdeq.rbody[i])
     if $step < 0
       set above = "$&core"
       if ($above - 2e-3) < (2e-3 - $below)
@@ -46,6 +46,6 @@ foreach step 16 8 4 2 1 -1 0
   end
 end
 let dc_code = $code
-let dc_core_ma = 1e3 * @r.xdut.xdegen.rloss[i]
+let dc_core_ma = 1e3 * (@r.xdut.xanalog.xtank.rloss[i] + @r.xdut.xanalog.xtank.xrdeq.rbody[i])
 print dc_code dc_core_ma
 .endc

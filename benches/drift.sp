@@ -9,7 +9,7 @@ ren en_s en 50
 
 vs src 0 0
 rs src in 50
-xlg in rfin gate_coil
+xlg in rfin rf_feed
 cmix rfout 0 50f
 
 * The logic holds still here (no TRIM_CLK edge, TRIM_START low, CODE_LOAD high), so kit buffers
@@ -54,7 +54,7 @@ alter vci3 dc = $&b3
 alter vci4 dc = $&b4
 alter vload dc = $corner_vddd
 op
-let held_ma = 1e3 * @r.xdut.xdegen.rloss[i]
+let held_ma = 1e3 * (@r.xdut.xanalog.xtank.rloss[i] + @r.xdut.xanalog.xtank.xrdeq.rbody[i])
 let trimmed_ma = $trimmed_ma
 let drift_pct = 100 * (held_ma / trimmed_ma - 1)
 let trim_code = $code

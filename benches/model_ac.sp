@@ -10,7 +10,7 @@ vddd vddd 0 {vddd}
 * As the ac and noise benches, for the gain that the model must predict and for .noise.
 vs src 0 dc 0 ac 2
 rs src in 50
-xlg in rfin gate_coil
+xlg in rfin rf_feed
 cmix rfout 0 50f
 ven en_s 0 {vdd}
 ren en_s en 50
@@ -30,7 +30,8 @@ itank tank_out 0 dc 2m ac 1
 * vhold, whose current is the core's short-circuit output current, and the input
 * sees the source, the gate coil and the feed as in the whole chain.
 .subckt model_core VDD VSS RFIN RFOUT EN IREF CODE0 CODE1 CODE2 CODE3 CODE4 HALF BUSY LATCH CMP
-xfeed VSS RFIN G BIAS ENB lna_feed
+xfeed VSS RFIN GIN BIAS ENB lna_feed
+rgate GIN G {m1_gate_ohm}
 xcore VSS G S1 RFOUT VCAS BIAS SNS FS BOOST lna_core
 xdegen S1 VSS lna_degen
 xref VDD VSS ENI IU ICAS READY lna_ref
@@ -59,7 +60,7 @@ cw_code4 CODE4 VSS 30f
 
 vsf fsrc 0 dc 0 ac 1
 rsf fsrc fin 50
-xlgf fin frfin gate_coil
+xlgf fin frfin rf_feed
 vhold fout 0 dc {vdd} ac 0
 xfix vdd 0 frfin fout fen firef fc0 fc1 fc2 fc3 fc4 fhalf fbusy flatch fcmp model_core
 
@@ -98,7 +99,7 @@ let high = v(vddd)
 set high = "$&high"
 let vout = v(rfout)
 set vout = "$&vout"
-let core_dc = @r.xdut.xdegen.rloss[i]
+let core_dc = (@r.xdut.xanalog.xtank.rloss[i] + @r.xdut.xanalog.xtank.xrdeq.rbody[i])
 set core_dc = "$&core_dc"
 echo "fit dc_code $code"
 echo "fit core $core_dc"
@@ -108,9 +109,8 @@ echo "fit core $core_dc"
 * cell off. Each point costs an operating point of seconds, so the sweep is not
 * run through all 32 codes.
 alter vfhalf dc = 0
-save all @r.xfix.xdegen.rloss[i]
 dc vcode 1 31 5
-let sweep = @r.xfix.xdegen.rloss[i]
+let sweep = -i(vhold)
 wrdata model_code.txt sweep
 
 * DC CODE
@@ -120,7 +120,7 @@ alter vcode dc = $code
 alter vfbusy dc = $high
 alter ifiref dc = 100e-6
 op
-let core = @r.xfix.xdegen.rloss[i]
+let core = -i(vhold)
 let sense_drop = v(vdd) - v(xfix.sns)
 let reference_drop = v(vdd) - v(firef)
 echo "fit sense $&core 100e-6 $&sense_drop $&reference_drop"
@@ -131,7 +131,7 @@ alter vfbusy dc = 0
 alter ifiref dc = 0
 alter vfhalf dc = $high
 op
-let half_on = @r.xfix.xdegen.rloss[i]
+let half_on = -i(vhold)
 echo "fit half $half_off $&half_on"
 
 * The AC runs hold the fixture's output at the tank's DC level in the whole chain.
@@ -180,7 +180,7 @@ foreach step -4 4
   end
   alter vcode dc = trial
   op
-  let current = @r.xfix.xdegen.rloss[i]
+  let current = -i(vhold)
   set current = "$&current"
   ac lin 1 900e6 900e6
   let transfer = abs(i(vhold))

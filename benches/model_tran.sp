@@ -13,7 +13,7 @@ ren en_s en 50
 
 vs src 0 dc 0 sin(0 6.325m 900e6)
 rs src in 50
-xlg in rfin gate_coil
+xlg in rfin rf_feed
 cmix rfout 0 50f
 
 xdut vdd vddd 0 rfin rfout en iref trim_clk trim_start rst_n code_load ci0 ci1 ci2 ci3 ci4
@@ -24,7 +24,7 @@ set wr_singlescale
 set wr_vecnames
 let high = v(vdd)
 set high = "$&high"
-save v(src) v(rfout) v(en) @r.xdut.xdegen.rloss[i]
+save v(src) v(rfout) v(en) @r.xdut.xanalog.xtank.rloss[i] @r.xdut.xanalog.xtank.xrdeq.rbody[i]
 
 * TONE SWEEP
 * Open-circuit peak amplitudes for -40, -25, -20, -17 and -14 dBm available from
@@ -41,12 +41,13 @@ foreach amplitude 6.325e-3 35.57e-3 63.25e-3 89.34e-3 126.2e-3
 end
 
 * WAKE
-* No tone, so the steps can be long. The core current through the source coil's loss
-* is recorded from a settled power-down.
+* No tone, so the steps can be long. The core current, the tank's, is recorded from a
+* settled power-down.
 alter @vs[sin] = [ 0 0 900e6 ]
 alter @ven[pwl] = [ 0 0 20n 0 20.5n $high ]
 tran 0.1n 420n 0 0.5n
-wrdata model_wake.txt v(en) @r.xdut.xdegen.rloss[i]
+let core = @r.xdut.xanalog.xtank.rloss[i] + @r.xdut.xanalog.xtank.xrdeq.rbody[i]
+wrdata model_wake.txt v(en) core
 echo "fit done"
 .endc
 .end

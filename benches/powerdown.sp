@@ -6,7 +6,7 @@ vddd vddd 0 dc {vddd} pwl(0 0 100n {vddd})
 
 vs src 0 0
 rs src in 50
-xlg in rfin gate_coil
+xlg in rfin rf_feed
 cmix rfout 0 50f
 
 * TESTER PINS

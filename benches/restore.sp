@@ -33,20 +33,21 @@ riref iref 0 1g
 
 vs src 0 0
 rs src in 50
-xlg in rfin gate_coil
+xlg in rfin rf_feed
 cmix rfout 0 50f
 
 xdut vdd vddd 0 rfin rfout en iref trim_clk trim_start rst_n code_load ci0 ci1 ci2 ci3 ci4
 + code0 code1 code2 code3 code4 trim_done trim_fail lna_top
 
-.save v(vddd) v(code0) v(code1) v(code2) v(code3) v(code4) @r.xdut.xdegen.rloss[i]
+.save v(vddd) v(code0) v(code1) v(code2) v(code3) v(code4)
+.save @r.xdut.xanalog.xtank.rloss[i] @r.xdut.xanalog.xtank.xrdeq.rbody[i]
 
 * The code pins are read before the load to show that reset left 16 there.
 .control
 set stored_code = "$&dc_code"
 set stored_ma = "$&dc_core_ma"
 tran 1n 1.5u 0 10n uic
-let core = @r.xdut.xdegen.rloss[i]
+let core = @r.xdut.xanalog.xtank.rloss[i] + @r.xdut.xanalog.xtank.xrdeq.rbody[i]
 meas tran restored_a avg core from=1.3u to=1.5u
 let restored_ma = 1e3 * restored_a
 let stored_ma = $stored_ma

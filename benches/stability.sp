@@ -6,10 +6,12 @@ lawake-lna stability: impedance into RFIN from 1 MHz to 30 GHz
 vdd vdd 0 {vdd}
 vddd vddd 0 {vddd}
 
-* The pin is driven by a 1 A AC current and nothing else, so v(rfin) is Zin.
+* The pin is driven by a 1 A AC current beside its pad load and nothing else, so
+* v(rfin) is the impedance that the gate coil sees.
 * The 1 Gohm only gives the DC-blocked pin an operating point.
 iin 0 rfin dc 0 ac 1
 rpin rfin 0 1g
+xpad rfin rf_pad
 cmix rfout 0 50f
 
 * enabled

@@ -10,7 +10,7 @@ vddd vddd 0 {vddd}
 * time steps.
 vs src 0 dc 0 sin(0 6.32m 900e6 3.74u)
 rs src in 50
-xlg in rfin gate_coil
+xlg in rfin rf_feed
 cmix rfout 0 50f
 
 * TESTER PINS
@@ -45,7 +45,7 @@ xdut vdd vddd 0 rfin rfout en iref trim_clk trim_start rst_n code_load ci ci ci 
 * from the sources below. EN holds it in power-down through the transient.
 vsrc_dc src_dc 0 0
 rs_dc src_dc in_dc 50
-xlg_dc in_dc rfin_dc gate_coil
+xlg_dc in_dc rfin_dc rf_feed
 cmix_dc rfout_dc 0 50f
 ven_dc en_dc_s 0 dc 0
 ren_dc en_dc_s en_dc 50

@@ -7,7 +7,7 @@ vddd vddd 0 {vddd}
 
 vs src 0 0
 rs src in 50
-xlg in rfin gate_coil
+xlg in rfin rf_feed
 cmix rfout 0 50f
 
 * TESTER PINS
@@ -37,7 +37,8 @@ xtrim vddd 0 trim_clk rst_n en trim_start cmp ci ci ci ci ci code_load
 .include trim_windows.inc
 
 .save v(vddd) v(trim_start) v(trim_done) v(trim_fail) v(code0) v(code1) v(code2) v(code3) v(code4) v(window)
-.save v(latch) v(xanalog.xcomp.replica_top) v(xanalog.sns) v(xanalog.xcomp.reference_top) v(iref) @r.xdegen.rloss[i]
+.save v(latch) v(xanalog.xcomp.replica_top) v(xanalog.sns) v(xanalog.xcomp.reference_top) v(iref)
+.save @r.xanalog.xtank.rloss[i] @r.xanalog.xtank.xrdeq.rbody[i]
 
 * Device bypass is off, as on the other top-level benches.
 .option bypass=0
@@ -47,7 +48,7 @@ xtrim vddd 0 trim_clk rst_n en trim_start cmp ci ci ci ci ci code_load
 * costs the time that the decision windows save. xtrtol keeps the default of 7.
 set xtrtol = 7
 tran 1n 3.75u 0 20n
-let core = @r.xdegen.rloss[i]
+let core = @r.xanalog.xtank.rloss[i] + @r.xanalog.xtank.xrdeq.rbody[i]
 let latch = v(latch)
 let window = v(window)
 let drop_replica = v(xanalog.xcomp.replica_top) - v(xanalog.sns)

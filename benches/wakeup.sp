@@ -17,7 +17,7 @@ ren en_s en 50
 * -40 dBm available from 50 ohm: 6.32 mV peak open-circuit
 vs src 0 dc 0 sin(0 6.325m 900e6)
 rs src in 50
-xlg in rfin gate_coil
+xlg in rfin rf_feed
 cmix rfout 0 50f
 
 * The logic holds still here (no TRIM_CLK edge, TRIM_START low, CODE_LOAD high), so kit buffers

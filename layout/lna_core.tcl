@@ -90,8 +90,8 @@ proc device {name generator x y settings} {
     select clear
 }
 
-proc nfet {name x y w l nf {gates bottom}} {
-    set settings [dict create w $w l $l nf $nf guard 0]
+proc nfet {name x y w l nf {gates bottom} {extra {}}} {
+    set settings [dict merge [dict create w $w l $l nf $nf guard 0] $extra]
     if {$gates eq "bottom"} {
         dict set settings topc 0
         dict set settings botc 1
@@ -103,19 +103,30 @@ cellname create lna_core
 load lna_core
 
 # PLAN
-# Seventeen places at one pitch in each row: a dummy at each end, Ms on the
-# centroid, Mr and one boost unit as a mirrored pair around it, the other two
-# boost units as a second pair, and the ten M1 units on the rest.
+# Units of one size in one row at one pitch: Ms on M1's centroid, Mr and the
+# boost units in mirrored pairs around it, M1 on the other places and a dummy
+# at each end. Changing a unit count means changing this list alone, as long
+# as the row stays symmetric about the centroid.
 
 set pitch 8.0
-set places {dummy M1 M1 B2 M1 Mr M1 M1 Ms M1 M1 B1 M1 B3 M1 M1 dummy}
-set centre 8
+set places {dummy M1 M1 B M1 Mr M1 M1 Ms M1 M1 B M1 B M1 M1 dummy}
+set centre [expr {([llength $places] - 1) / 2}]
 proc x_of {place} {
     return [expr {$place * $::pitch}]
 }
-set first [x_of 1]
-set last [x_of 15]
+proc places_of {kind} {
+    return [lsearch -all -exact $::places $kind]
+}
+set first [x_of [lindex [places_of M1] 0]]
+set last [x_of [lindex [places_of M1] end]]
 set middle [x_of $centre]
+set gate_pin [expr {$middle - 4.0}]
+set mirror_places [lsort -integer [concat [places_of Ms] [places_of Mr] [places_of B]]]
+
+# one unit: fingers of 5 um at L = 0.35 um
+set unit_w 5.0
+set unit_l 0.35
+set unit_nf 11
 
 # rows by the height of their centre, buses by their extent {bottom top}
 set row_mirror 0.0
@@ -123,29 +134,31 @@ set row_cascode 6.6
 set row_switch 15.4
 set source_bar {-2.2 2.4}
 set source_strap {-2.2 0.8}
-set drain_bar {2.95 3.45}
+set drain_bar {3.35 3.85}
 set gate_bus {-7.0 -6.0}
 set gate_via {-6.85 -6.15}
+set gate_bottom {-3.02 -2.66}
+set gate_top {2.66 2.89}
+set bar_width 0.14
 set tap_strip {-3.95 -3.78}
 set bias_bus {-8.6 -8.0}
+set sense_bus {-13.6 -9.2}
 set out_bus [list [expr {$row_cascode + 3.3}] [expr {$row_cascode + 4.5}]]
 set out_via [list [expr {$row_cascode + 3.4}] [expr {$row_cascode + 4.4}]]
 set cascode_bar [list [expr {$row_cascode + 5.0}] [expr {$row_cascode + 5.5}]]
 set bias_top [list [expr {$row_switch + 3.2}] [expr {$row_switch + 4.0}]]
 set bias_top_via [list [expr {$row_switch + 3.3}] [expr {$row_switch + 3.9}]]
-set resistor_rows {-11.3 -17.3 -23.3}
-set vss_bus {-29.1 -26.1}
-set ring {-19.6 -30.7 143.6 22.8}
-set cap_side 9.0
-set cap_x [expr {-6.07 - $cap_side / 2 - 0.93}]
-set cap_y 1.5
+set vss_bus {-37.0 -34.0}
+set vss_top [lindex $vss_bus 1]
+set ring {-6.5 -38.6 147.5 22.8}
 set switch_x [expr {[x_of 16] + 9.0}]
 set link_x 140.0
 
 # MIRROR ROW
-# Units of 11 fingers of 5 um at L = 0.35 um with their gate contacts below, so
-# the side toward M2 stays free. Stripe k sits at x - 3.52 + 0.64 k, even
-# stripes are drains and odd ones sources.
+# Every unit has its gate contacted at both finger ends. Stripe k sits at
+# x - 3.52 + 0.64 k, even stripes are drains and odd ones sources. Sources are
+# metalled on their middle half and drains on their upper third, so that little
+# first metal runs beside the gate fingers and their straps.
 
 proc stripes {x count step} {
     set drains {}
@@ -157,62 +170,89 @@ proc stripes {x count step} {
     return [list $drains $sources]
 }
 
+# M1's top straps reach G through first-metal bars in the gaps beside each unit
+set gate_bars {}
+set index 0
+foreach kind $places {
+    if {$kind eq "M1"} {
+        foreach gap [list [expr {$index - 0.5}] [expr {$index + 0.5}]] {
+            if {[lsearch -exact $gate_bars $gap] < 0} {
+                lappend gate_bars $gap
+            }
+        }
+    }
+    incr index
+}
+
+set metal [dict create viasrc 50 viadrn -30]
 set index 0
 foreach kind $places {
     set x [x_of $index]
-    nfet mirror$index $x $row_mirror 5 0.35 11 bottom
+    nfet mirror$index $x $row_mirror $unit_w $unit_l $unit_nf both $metal
     incr index
     if {$kind eq "dummy"} {
-        rect m1 [expr {$x - 3.7}] -2.74 [expr {$x + 3.7}] 2.66
+        rect m1 [expr {$x - 3.5}] -2.89 [expr {$x + 3.5}] 2.89
         continue
     }
     lassign [stripes $x 12 0.64] drains sources
 
-    # gate strap, taken off on the drain column at x + 0.32
-    rect m1 [expr {$x - 3.355}] -2.735 [expr {$x + 3.355}] -2.505
-    rect m1 [expr {$x + 0.16}] -3.10 [expr {$x + 0.48}] -2.505
-    via1 [expr {$x + 0.32}] -3.04 -2.78
+    # gate straps at both ends, the lower one taken off on the drain column at x + 0.32
+    set reach [expr {$kind eq "M1" ? 4.0 + $bar_width / 2 : 3.355}]
+    rect m1 [expr {$x - $reach}] [lindex $gate_bottom 0] [expr {$x + $reach}] [lindex $gate_bottom 1]
+    rect m1 [expr {$x - $reach}] [lindex $gate_top 0] [expr {$x + $reach}] [lindex $gate_top 1]
+    if {$kind ne "M1"} {
+        via1 [expr {$x + 0.32}] -3.3 -3.04
+    }
 
-    # Drains are taken off the upper part of their stripes and sources off the
-    # lower part, so that no met2 of D1 runs beside or under S1.
     foreach stripe $drains {
         via1 $stripe 1.4 2.4
         rect m2 [expr {$stripe - 0.14}] 1.37 [expr {$stripe + 0.14}] [lindex $drain_bar 1]
     }
     band m2 [expr {$x - 3.75}] [expr {$x + 3.75}] $drain_bar
 
-    # sources onto the unit's own met3 bar
+    # sources onto the unit's own third-metal bar
     foreach stripe $sources {
-        via1 $stripe -2.2 0.5
-        via2 [expr {$stripe - 0.14}] -2.1 [expr {$stripe + 0.14}] 0.4
+        via1 $stripe -1.0 0.5
+        via2 [expr {$stripe - 0.14}] -0.9 [expr {$stripe + 0.14}] 0.4
     }
     band m3 [expr {$x - 3.75}] [expr {$x + 3.75}] $source_strap
 
     if {$kind eq "M1"} {
         via3 [expr {$x - 3.5}] -1.95 [expr {$x + 3.5}] 0.55
         via2 [expr {$x - 3.5}] [expr {[lindex $drain_bar 0] + 0.05}] [expr {$x + 3.5}] [expr {[lindex $drain_bar 1] - 0.05}]
-        rect m2 [expr {$x + 0.18}] [lindex $gate_via 0] [expr {$x + 0.46}] -2.75
-        via2 [expr {$x + 0.12}] [lindex $gate_via 0] [expr {$x + 0.52}] [lindex $gate_via 1]
-        via3 [expr {$x + 0.12}] [lindex $gate_via 0] [expr {$x + 0.52}] [lindex $gate_via 1]
+        via1_area [expr {$x - 0.68}] [expr {[lindex $gate_bottom 0] + 0.03}] [expr {$x + 1.32}] [expr {[lindex $gate_bottom 1] - 0.03}]
+        rect m2 [expr {$x - 0.68}] [expr {[lindex $gate_bus 0] + 0.05}] [expr {$x + 1.32}] [lindex $gate_bottom 1]
+        via2 [expr {$x - 0.68}] [expr {[lindex $gate_bus 0] + 0.1}] [expr {$x + 1.32}] [expr {[lindex $gate_bus 1] - 0.1}]
+        via3 [expr {$x - 0.68}] [expr {[lindex $gate_bus 0] + 0.1}] [expr {$x + 1.32}] [expr {[lindex $gate_bus 1] - 0.1}]
     } else {
-        rect m2 [expr {$x + 0.18}] [lindex $bias_bus 0] [expr {$x + 0.46}] -2.75
+        rect m2 [expr {$x + 0.18}] [lindex $bias_bus 0] [expr {$x + 0.46}] -3.01
     }
+}
+# A dummy's metal is wide, so a bar beside it keeps 0.28 um from its outer stripe.
+# The bars are thin because each adds its side capacitance to S1 and D1.
+foreach gap $gate_bars {
+    set x [expr {$gap * $pitch}]
+    set left [expr {$x - $bar_width / 2}]
+    set right [expr {$x + $bar_width / 2}]
+    if {[lindex $places [expr {int(floor($gap))}]] eq "dummy"} {
+        set left [expr {$x - $pitch / 2 + 3.635 + 0.28}]
+    }
+    if {[lindex $places [expr {int(ceil($gap))}]] eq "dummy"} {
+        set right [expr {$x + $pitch / 2 - 3.635 - 0.28}]
+    }
+    rect m1 $left [lindex $gate_bottom 0] $right [lindex $gate_top 1]
 }
 
 # S1, D1 AND G
-# S1 is met4 and met5 over the whole row, tapped at the centroid, and reaches
-# Cex's bottom plate at the left end. G runs on met4 below the row, away from
-# D1 above it and from BIAS further down.
+# S1 is fourth and fifth metal over the row, fed at the centroid. G runs on fourth metal below the row, away from D1 above it and
+# from BIAS further down.
 
-band m4 [expr {$cap_x + $cap_side / 2 + 0.43}] [expr {$last + 3.75}] $source_bar
+band m4 [expr {$first - 3.75}] [expr {$last + 3.75}] $source_bar
 via4 [expr {$first - 3.6}] -1.9 [expr {$last + 3.6}] 2.1
 band m3 [expr {$first - 3.75}] [expr {$last + 3.75}] $drain_bar
-band m4 [expr {$cap_x - $cap_side / 2 - 0.5}] [expr {$switch_x + 0.3}] $gate_bus
-band m2 [expr {[x_of 3] + 0.18}] [expr {$link_x + 0.5}] $bias_bus
+band m4 [expr {$first - 4.5}] [expr {$switch_x + 0.3}] $gate_bus
 
-# Cex, with the top plate strapped down into the gate bus
-device Cex sky130_fd_pr__cap_mim_m3_1 $cap_x $cap_y [list w $cap_side l $cap_side]
-rect m4 [expr {$cap_x - $cap_side / 2 - 0.5}] [lindex $gate_bus 0] [expr {$cap_x + $cap_side / 2 - 1.0}] [expr {$cap_y - $cap_side / 2 + 0.2}]
+band m2 [expr {[x_of [lindex $mirror_places 0]] + 0.18}] [expr {$link_x + 0.5}] $bias_bus
 
 # CASCODE ROW
 # M2 in ten units of 6 fingers, each over its M1 unit, and the cascodes of Ms,
@@ -273,7 +313,8 @@ proc switch_pair {name x y} {
     }
 }
 
-foreach place {3 11 13} {
+set boost_places [places_of B]
+foreach place $boost_places {
     set x [x_of $place]
     switch_pair boost$place $x $row_switch
     rect m2 [expr {$x - 0.14}] [lindex $cascode_bar 0] [expr {$x + 0.14}] [expr {$row_switch - 0.27}]
@@ -282,15 +323,20 @@ foreach place {3 11 13} {
         via2 [expr {$stripe - 0.14}] [lindex $bias_top_via 0] [expr {$stripe + 0.14}] [lindex $bias_top_via 1]
     }
 }
-rect m1 [expr {[x_of 3] + 0.76}] [expr {$row_switch + 2.66}] [expr {[x_of 13] + 1.06}] [expr {$row_switch + 2.89}]
-band m3 [expr {[x_of 3] - 1.0}] [expr {$link_x + 0.5}] $bias_top
+rect m1 [expr {[x_of [lindex $boost_places 0]] + 0.76}] [expr {$row_switch + 2.66}] [expr {[x_of [lindex $boost_places end]] + 1.06}] [expr {$row_switch + 2.89}]
+band m3 [expr {[x_of [lindex $boost_places 0]] - 1.0}] [expr {$link_x + 0.5}] $bias_top
 
-# Mrc's drain rises to the upper BIAS bus, Msc's to the SNS pin
-set x [x_of 5]
-rect m2 [expr {$x - 0.3}] [lindex $cascode_bar 0] [expr {$x + 0.3}] [lindex $bias_top 1]
-via2 [expr {$x - 0.2}] [lindex $bias_top_via 0] [expr {$x + 0.2}] [lindex $bias_top_via 1]
+# Mrc's drains rise to the upper BIAS bus, Msc's to the SNS pin
+foreach place [places_of Mr] {
+    set x [x_of $place]
+    rect m2 [expr {$x - 0.3}] [lindex $cascode_bar 0] [expr {$x + 0.3}] [lindex $bias_top 1]
+    via2 [expr {$x - 0.2}] [lindex $bias_top_via 0] [expr {$x + 0.2}] [lindex $bias_top_via 1]
+}
 set sense_top [expr {$row_switch + 6.0}]
-rect m2 [expr {$middle - 0.3}] [lindex $cascode_bar 0] [expr {$middle + 0.3}] $sense_top
+foreach place [places_of Ms] {
+    set x [x_of $place]
+    rect m2 [expr {$x - 0.3}] [lindex $cascode_bar 0] [expr {$x + 0.3}] $sense_top
+}
 
 # fast-start switch: G in the middle, BIAS on the outer stripes
 switch_pair fast $switch_x $row_mirror
@@ -308,73 +354,56 @@ via2 [expr {$link_x - 0.4}] [expr {[lindex $drain_bar 0] + 0.05}] [expr {$link_x
 via2 [expr {$link_x - 0.4}] [expr {[lindex $bias_bus 0] + 0.05}] [expr {$link_x + 0.4}] [expr {[lindex $bias_bus 1] - 0.05}]
 rect m3 [expr {$link_x - 0.5}] [lindex $bias_bus 0] [expr {$link_x + 0.5}] [lindex $bias_top 1]
 
-# SOURCE RESISTORS
-# Six res_high_po of 5.73 x 0.51 um under each of Ms, Mr and the boost units,
-# in two columns of three. Upper heads take the unit's source, lower heads VSS.
-# Each source route is sized to ten times S1's effective resistance, so that
-# Ms and Mr see the same source lift as M1.
+# SENSE LINE
+# The sources of Ms, Mr and the boost units reach S1 only at the centroid,
+# through a line below the row that carries none of M1's current. Each unit's
+# drop from its source bar is sized so that its source sits as far above the
+# tap as M1's mean source does, for its own current and the other mirror
+# currents that flow with it: Mr alone in operation, Ms with Mr during a
+# search, the boost units with Mr while waking.
 
 set m1_loads {}
-set index 0
-foreach kind $places {
-    if {$kind eq "M1"} {
-        lappend m1_loads [x_of $index] 0.2e-3
-    }
-    incr index
+foreach place [places_of M1] {
+    lappend m1_loads [x_of $place] 0.2e-3
 }
 set s1_width [expr {[lindex $source_bar 1] - [lindex $source_bar 0]}]
-set s1_top_width [expr {4.0 + 2 * 0.12}]   ;# met5 around the via4 from -1.9 to 2.1
+set s1_top_width [expr {4.0 + 2 * 0.12}]   ;# fifth metal around the via4 from -1.9 to 2.1
 set s1_resistance [routes::tapped [routes::stack [list m4 $s1_width m5 $s1_top_width]] $middle $m1_loads]
 set target [expr {10 * $s1_resistance}]
 
-set spine_width 5.8
-set spine_top [expr {[lindex $resistor_rows 0] + 2.05}]
-set route_length [expr {[lindex $source_bar 0] - $spine_top}]
-set vss_top [lindex $vss_bus 1]
-set vss_height [expr {$vss_top - [lindex $vss_bus 0]}]
-set spine [routes::stack [list m3 $spine_width]]
-set source_loads {}
-set return_loads {}
-foreach row $resistor_rows {
-    lappend source_loads [expr {$row + 1.25}] 0.2e-3
-    lappend return_loads [expr {$row - 1.25}] 0.2e-3
-}
-set source_spine [routes::tapped $spine $spine_top $source_loads]
-set return_spine [routes::tapped $spine $vss_top $return_loads]
-set vss_stack [routes::stack [list m3 $vss_height m4 $vss_height m5 [expr {$vss_height - 0.24}]]]
+set tap_x [expr {$middle + 2.6}]
+set tap_width 3.6
+set drop_length [expr {[lindex $source_strap 0] - [lindex $sense_bus 1]}]
+set sense_height [expr {[lindex $sense_bus 1] - [lindex $sense_bus 0]}]
+set sense_line [routes::stack [list m3 $sense_height m4 $sense_height]]
+set tap_resistance [expr {[routes::piece m5 [expr {[lindex $source_bar 0] - [lindex $sense_bus 1]}] $tap_width]
+    + [routes::cut via4 $tap_width $sense_height]}]
 
 set routes [dict create]
-foreach {name place} {Ms 8 Mr 5 B1 11 B2 3 B3 13} {
+foreach place $mirror_places {
+    set kind [lindex $places $place]
     set x [x_of $place]
-    set along [expr {abs($x + 3.3 - $middle)}]
-    set back [expr {$return_spine + $along * $vss_stack}]
-    set left [expr {$target - $back - $source_spine}]
-    if {$left <= 0} {
-        error "the return path of $name alone is [format %.3f $back] ohm, over the target of [format %.3f $target] ohm"
+    set sharing [dict get {Ms 2 Mr 1 B 4} $kind]
+    set bus [expr {$sense_line * abs($x - 2.0 - $tap_x)}]
+    set left [expr {$target - $sharing * $tap_resistance - $bus}]
+    set width [expr {$left > 0 ? round([routes::piece m3 $drop_length 1.0] / $left * 100) / 100.0 : 3.0}]
+    set width [expr {min(max($width, 0.5), 3.0)}]
+    set drawn [expr {[routes::piece m3 $drop_length $width] + $bus + $sharing * $tap_resistance}]
+    if {$kind eq "Ms" && abs($drawn / $target - 1) > 0.05} {
+        error "Ms's sense route is [format %.3f $drawn] ohm against [format %.3f $target] ohm"
     }
-    set width [expr {round([routes::piece m3 $route_length 1.0] / $left * 100) / 100.0}]
-    set drawn [expr {[routes::piece m3 $route_length $width] + $source_spine + $back}]
-    dict set routes $name [list $width $drawn $back]
-
-    set column 0
-    foreach column_x [list [expr {$x - 3.6}] [expr {$x + 3.6}]] {
-        foreach row $resistor_rows {
-            device r$name$column sky130_fd_pr__res_high_po_5p73 $column_x $row {l 0.51 guard 0}
-            incr column
-            via1_area [expr {$column_x - 2.6}] [expr {$row + 0.55}] [expr {$column_x + 2.6}] [expr {$row + 1.95}]
-            via1_area [expr {$column_x - 2.6}] [expr {$row - 1.95}] [expr {$column_x + 2.6}] [expr {$row - 0.55}]
-        }
-    }
-    foreach row $resistor_rows {
-        rect m2 [expr {$x - 6.45}] [expr {$row + 0.45}] [expr {$x + 6.45}] [expr {$row + 2.05}]
-        rect m2 [expr {$x - 6.45}] [expr {$row - 2.05}] [expr {$x + 6.45}] [expr {$row - 0.45}]
-        via2 [expr {$x - 6.0}] [expr {$row + 0.6}] [expr {$x - 0.6}] [expr {$row + 1.9}]
-        via2 [expr {$x + 0.6}] [expr {$row - 1.9}] [expr {$x + 6.0}] [expr {$row - 0.6}]
-    }
-    rect m3 [expr {$x - 6.2}] [expr {[lindex $resistor_rows end] + 0.45}] [expr {$x - 0.4}] $spine_top
-    rect m3 [expr {$x + 0.4}] $vss_top [expr {$x + 6.2}] [expr {[lindex $resistor_rows 0] - 0.45}]
-    rect m3 [expr {$x - 2.0 - $width / 2}] $spine_top [expr {$x - 2.0 + $width / 2}] [lindex $source_bar 0]
+    dict set routes "$kind $place" [list $width $drawn $sharing]
+    rect m3 [expr {$x - 2.0 - $width / 2}] [lindex $sense_bus 0] [expr {$x - 2.0 + $width / 2}] [lindex $source_strap 0]
 }
+set line_left [expr {min([x_of [lindex $mirror_places 0]] - 3.5, $tap_x - $tap_width / 2 - 0.2)}]
+set line_right [expr {max([x_of [lindex $mirror_places end]] - 0.5, $tap_x + $tap_width / 2 + 0.2)}]
+band m3 $line_left $line_right $sense_bus
+band m4 $line_left $line_right $sense_bus
+via3 [expr {$line_left + 0.1}] [expr {[lindex $sense_bus 0] + 0.1}] [expr {$line_right - 0.1}] [expr {[lindex $sense_bus 1] - 0.1}]
+
+# tap: fifth metal from S1 down over the G and BIAS buses to the line
+rect m5 [expr {$tap_x - $tap_width / 2}] [lindex $sense_bus 0] [expr {$tap_x + $tap_width / 2}] 0.6
+via4 [expr {$tap_x - $tap_width / 2 + 0.05}] [expr {[lindex $sense_bus 0] + 0.05}] [expr {$tap_x + $tap_width / 2 - 0.05}] [expr {[lindex $sense_bus 1] - 0.05}]
 
 # SNUBBER
 # Rsn and Csn from S1 to VSS, past the last boost unit. S1 comes down on met5,
@@ -384,9 +413,9 @@ foreach {name place} {Ms 8 Mr 5 B1 11 B2 3 B3 13} {
 set snubber_x 116.0
 set snubber_y -12.0
 device Rsn sky130_fd_pr__res_high_po_5p73 $snubber_x $snubber_y {l 0.51 guard 0}
-set snubber_side 15.0
+set snubber_side 22.0
 set snubber_cap_x [expr {$snubber_x + 5.0 + $snubber_side / 2 + 0.93}]
-set snubber_cap_y -17.0
+set snubber_cap_y -21.5
 device Csn sky130_fd_pr__cap_mim_m3_1 $snubber_cap_x $snubber_cap_y [list w $snubber_side l $snubber_side]
 
 rect m5 [expr {$snubber_x - 1.12}] [expr {$snubber_y + 1.5}] [expr {$snubber_x + 1.12}] 0.0
@@ -410,17 +439,21 @@ foreach {x1 y1 x2 y2} [list \
         $ring_left $ring_bottom [expr {$ring_left + 0.17}] $ring_top \
         [expr {$ring_right - 0.17}] $ring_bottom $ring_right $ring_top \
         $ring_left $ring_bottom $ring_right [expr {$ring_bottom + 0.17}] \
-        $ring_left [expr {$ring_top - 0.17}] $ring_right $ring_top \
-        $ring_left [lindex $tap_strip 0] $ring_right [lindex $tap_strip 1]] {
+        $ring_left [expr {$ring_top - 0.17}] $ring_right $ring_top] {
     tap $x1 $y1 $x2 $y2
     rect m1 [expr {$x1 - 0.2}] [expr {$y1 - 0.2}] [expr {$x2 + 0.2}] [expr {$y2 + 0.2}]
 }
+
+# The strip under the row is tied through local interconnect only, so that
+# no first metal lies beside M1's gate strap.
+at $ring_left [lindex $tap_strip 0] $ring_right [lindex $tap_strip 1]
+sky130::subconn_draw
 foreach x [list [expr {[x_of 0] - 5.15}] [expr {[x_of 16] + 5.15}]] {
     tap [expr {$x - 0.085}] [lindex $tap_strip 0] [expr {$x + 0.085}] [expr {$row_cascode + 0.3}]
 }
-rect m1 [expr {[x_of 0] - 5.3}] -0.3 [expr {[x_of 0] - 3.7}] 0.3
+rect m1 [expr {[x_of 0] - 5.3}] -0.3 [expr {[x_of 0] - 3.4}] 0.3
 rect m1 [expr {[x_of 0] - 5.3}] [expr {$row_cascode - 0.3}] [expr {[x_of 0] - 1.6}] [expr {$row_cascode + 0.3}]
-rect m1 [expr {[x_of 16] + 3.7}] -0.3 [expr {[x_of 16] + 5.3}] 0.3
+rect m1 [expr {[x_of 16] + 3.4}] -0.3 [expr {[x_of 16] + 5.3}] 0.3
 rect m1 [expr {[x_of 16] + 1.6}] [expr {$row_cascode - 0.3}] [expr {[x_of 16] + 5.3}] [expr {$row_cascode + 0.3}]
 
 band m3 [expr {$ring_left - 0.2}] [expr {$ring_right + 0.2}] $vss_bus
@@ -434,18 +467,58 @@ foreach x [list $ring_left [expr {$ring_right - 0.17}]] {
 
 # PORTS
 
-pin VSS 1 m5 $middle [expr {$vss_top - 0.05}]
-pin G 2 m4 $cap_x [expr {([lindex $gate_bus 0] + [lindex $gate_bus 1]) / 2}]
+pin VSS 1 m5 $middle [expr {[lindex $vss_bus 1] - 0.05}]
+pin G 2 m4 $gate_pin [expr {([lindex $gate_bus 0] + [lindex $gate_bus 1]) / 2}]
 pin S1 3 m5 $middle 2.16
 pin OUT 4 m3 $middle [expr {([lindex $out_bus 0] + [lindex $out_bus 1]) / 2}]
 pin VCAS 5 m1 [expr {$first - 1.8}] [expr {$row_cascode + 2.775}]
 pin BIAS 6 m3 $link_x 0
 pin SNS 7 m2 $middle [expr {$sense_top - 0.3}]
 pin FS 8 m1 [expr {$switch_x - 1.05}] 0
-pin BOOST 9 m1 [expr {[x_of 3] + 2.0}] [expr {$row_switch + 2.775}]
+pin BOOST 9 m1 [expr {[x_of [lindex $boost_places 0]] + 2.0}] [expr {$row_switch + 2.775}]
+
+# GATE RESISTANCE
+# Poly squares, contacts and straps of every M1 finger, at the low frequency
+# current that charges the channel evenly. A finger is fed through its straps
+# from both ends, each unit from the G bus at its take-off, the bus from the pin.
+
+set finger_poly [routes::piece poly $unit_w $unit_l]
+set head [expr {[routes::cut licon 0.17 0.17] + [routes::cut mcon 0.17 0.17]}]
+set strap_bottom [routes::piece m1 [expr {2 * 3.355}] [expr {[lindex $gate_bottom 1] - [lindex $gate_bottom 0]}]]
+set strap_top [routes::piece m1 [expr {2 * 3.355}] [expr {[lindex $gate_top 1] - [lindex $gate_top 0]}]]
+set corner [routes::piece m1 [expr {4.0 - 0.32}] [expr {[lindex $gate_bottom 1] - [lindex $gate_bottom 0]}]]
+set bar [routes::piece m1 [expr {[lindex $gate_top 1] - [lindex $gate_bottom 0]}] $bar_width]
+set gate_height [expr {[lindex $gate_bus 1] - [lindex $gate_bus 0]}]
+set takeoff [expr {[routes::cut via1 2.0 [expr {[lindex $gate_bottom 1] - [lindex $gate_bottom 0] - 0.06}]]
+    + [routes::piece m2 [expr {[lindex $gate_bottom 0] - [lindex $gate_bus 1]}] 2.0]
+    + [routes::cut via2 2.0 [expr {$gate_height - 0.2}]] + [routes::cut via3 2.0 [expr {$gate_height - 0.2}]]}]
+
+set units_conductance 0.0
+foreach place [places_of M1] {
+    # a bar shared with a neighbouring M1 unit counts as half a bar
+    set bars 0.0
+    foreach gap [list [expr {$place - 0.5}] [expr {$place + 0.5}]] {
+        set neighbour [lindex $places [expr {$gap < $place ? $place - 1 : $place + 1}]]
+        set bars [expr {$bars + ($neighbour eq "M1" ? 0.5 : 1.0)}]
+    }
+    set bottom [expr {$head + $unit_nf * $strap_bottom / 12}]
+    set top [expr {$head + $unit_nf * (($corner + $bar) / $bars + $strap_top / 12)}]
+    set unit [expr {[routes::finger $finger_poly $bottom $top] / $unit_nf + $takeoff}]
+    set units_conductance [expr {$units_conductance + 1.0 / $unit}]
+}
+set gate_loads {}
+foreach {x current} $m1_loads {
+    lappend gate_loads [expr {$x + 0.32}] $current
+}
+set gate_bus_resistance [routes::tapped [routes::stack [list m4 $gate_height]] $gate_pin $gate_loads]
+set gate_resistance [expr {1.0 / $units_conductance + $gate_bus_resistance}]
+set fingers [expr {[llength [places_of M1]] * $unit_nf}]
+set poly_share [expr {$finger_poly / 12 / $fingers}]
+set contact_share [expr {$head / 2 / $fingers}]
 
 # REPORT
-# Offsets from M1's centroid, and each route's drawn resistance from its squares.
+# Offsets from M1's centroid, each route's drawn resistance from its squares,
+# and M1's gate resistance.
 
 set sum 0.0
 foreach {x current} $m1_loads {
@@ -460,10 +533,13 @@ foreach kind $places {
     incr index
 }
 puts [format "route S1: %.4f ohm effective for 2 mA, tapped at the centroid" $s1_resistance]
+puts [format "route tap: %.4f ohm from S1 to the sense line, shared by the mirror's currents" $tap_resistance]
 dict for {name values} $routes {
-    lassign $values width drawn back
-    puts [format "route %s: %.4f ohm (%.2f x S1), source route %.2f um wide, return %.4f ohm" $name $drawn [expr {$drawn / $s1_resistance}] $width $back]
+    lassign $values width drawn sharing
+    puts [format "route %s: %.4f ohm (%.2f x S1) with the tap at %d times its current, drop %.2f um wide" $name $drawn [expr {$drawn / $s1_resistance}] $sharing $width]
 }
+puts [format "gate M1: %.3f ohm (poly %.3f, contacts %.3f, straps and bus %.3f)" $gate_resistance $poly_share $contact_share \
+    [expr {$gate_resistance - $poly_share - $contact_share}]]
 
 select top cell
 gds write $output/lna_core.gds

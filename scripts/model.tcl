@@ -439,7 +439,7 @@ proc model::main {arguments} {
     }
     dict set parameters K3 [model::compression $tones 3.0]
 
-    set parameters [dict merge $parameters [model::wake [wave::read model_wake.txt] v(en) @r.xdut.xdegen.rloss\[i\] $core]]
+    set parameters [dict merge $parameters [model::wake [wave::read model_wake.txt] v(en) core $core]]
     lassign [dict get $ac transfer] low high
     dict set parameters GAIN_EXPONENT [expr {log([lindex $high 1] / [lindex $low 1]) / log([lindex $high 0] / [lindex $low 0])}]
 

@@ -1,11 +1,22 @@
 * lawake-lna top level
+
+* PARASITICS AND COIL
+* M1's gate resistance from its poly squares, contacts and straps, as
+* layout/lna_core.tcl prints it. Extraction gives capacitance only, so it is put
+* in here, and make layout fails where the two differ.
+.param m1_gate_ohm = 2.039
+
+* DC resistance of Ls. A spiral's lies between half and all of its 900 MHz loss
+* (2.09 ohm), and the coil_dc bench sets it to both ends.
+.param ls_dc_ohm = 1.57
+
 .subckt lna_top VDD VDDD VSS RFIN RFOUT EN IREF TRIM_CLK TRIM_START RST_N
 + CODE_LOAD CODE_IN0 CODE_IN1 CODE_IN2 CODE_IN3 CODE_IN4
 + CODE0 CODE1 CODE2 CODE3 CODE4 TRIM_DONE TRIM_FAIL
 xanalog VDD VSS RFIN RFOUT S1 EN IREF CODE0 CODE1 CODE2 CODE3 CODE4 HALF BUSY LATCH CMP lna_analog
 
-* The source coil sits here rather than in lna_analog so that the benches' probe of the
-* core current, @r.xdut.xdegen.rloss[i], keeps its path.
+* The source coil sits here rather than in lna_analog, so that the trim bench can run
+* the analog blocks with a coil of its own.
 xdegen S1 VSS lna_degen
 
 xtrim VDDD VSS TRIM_CLK RST_N EN TRIM_START CMP CODE_IN0 CODE_IN1 CODE_IN2 CODE_IN3 CODE_IN4 CODE_LOAD
@@ -49,7 +60,8 @@ xhalf VDDD VSS VSS VDDD VDDD HALF sky130_fd_sc_hd__buf_1
 .subckt lna_analog VDD VSS RFIN RFOUT S1 EN IREF CODE0 CODE1 CODE2 CODE3 CODE4 HALF BUSY LATCH CMP
 
 * RF PATH
-xfeed VSS RFIN G BIAS ENB lna_feed
+xfeed VSS RFIN GIN BIAS ENB lna_feed
+rgate GIN G {m1_gate_ohm}
 xcore VSS G S1 RFOUT VCAS BIAS SNS FS BOOST lna_core
 xtank VDD RFOUT lna_tank
 

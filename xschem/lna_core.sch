@@ -39,24 +39,21 @@ T {2.0 mA at gm/ID near 13, Cgs about 0.9 pF;
 L = 0.35 um, not 0.5 um, keeps fT high enough
 for the noise figure at ss and 85 C, and the
 gate area (190 um2) still gives 1.1 % mirror sigma} 160 -40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 0 0 0 {name=Cex model=cap_mim_m3_1 W=9 L=9 MF=1 spiceprefix=X}
-C {lab_pin.sym} 400 -30 0 1 {name=l9 lab=G}
-C {lab_pin.sym} 400 30 0 1 {name=l10 lab=S1}
-T {0.17 pF across g-s lowers the input Q so
-S11 spans the band at the MIM corners; the
-drawn G-S1 wiring adds about 40 fF to it;
-bottom plate on S1} 430 -20 0 0 0.2 0.2 {}
+T {no capacitor across g-s: with the pad on RFIN
+and the wiring on G, Lg, Ls and the tank reach
+the same S11 for less noise} 160 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 400 200 0 0 {name=Rsn W=5.73 L=0.51 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 400 170 0 1 {name=l82 lab=S1}
 C {lab_pin.sym} 400 230 0 1 {name=l83 lab=SN}
 C {lab_pin.sym} 380 200 0 0 {name=l84 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 320 0 0 {name=Csn model=cap_mim_m3_1 W=15 L=15 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 320 0 0 {name=Csn model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
 C {lab_pin.sym} 400 290 0 1 {name=l85 lab=SN}
 C {lab_pin.sym} 400 350 0 1 {name=l86 lab=VSS}
-T {snubber: above the resonance of Ls with the
-source junctions (6 to 13 GHz) the source looks
-capacitive and Re(Zin) went below 0 on the
-extracted core; 96 ohm and 0.46 pF damp it} 430 230 0 0 0.2 0.2 {}
+T {snubber: above the resonance of Ls with what
+loads S1 the source looks capacitive and Re(Zin)
+goes below 0 on the extracted core; the boost units'
+gates on S1 bring that down to 3 GHz at -40 C,
+and 96 ohm with 1.0 pF damp it} 430 230 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 -200 0 0 {name=Mrc L=0.15 W=30 nf=6 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -73,14 +70,10 @@ nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 -30 0 1 {name=l15 lab=DR}
 C {lab_pin.sym} 780 0 0 0 {name=l16 lab=BIAS}
 C {lab_pin.sym} 820 0 0 1 {name=l17 lab=VSS}
-C {lab_pin.sym} 820 30 0 1 {name=l18 lab=SR}
-T {M1 / 10, same 5 um fingers} 860 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 820 120 0 0 {name=Rr W=5.73 L=0.51 model=res_high_po spiceprefix=X mult=6}
-C {lab_pin.sym} 820 90 0 1 {name=l19 lab=SR}
-C {lab_pin.sym} 820 150 0 1 {name=l20 lab=VSS}
-C {lab_pin.sym} 800 120 0 0 {name=l21 lab=VSS}
-T {six in parallel, 17 ohm: ten times the DC loss
-of Ls, so Mr's source sits as high as M1's} 860 100 0 0 0.2 0.2 {}
+C {lab_pin.sym} 820 30 0 1 {name=l18 lab=S1}
+T {M1 / 10, same 5 um fingers; the sources of Mr, Ms
+and the boost units meet S1 only at M1's centroid,
+so the coil's DC drop is common to M1 and the mirror} 860 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 -300 0 0 {name=Mb1 L=0.15 W=10 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -104,11 +97,7 @@ nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 -30 0 1 {name=l30 lab=NB1}
 C {lab_pin.sym} 1480 0 0 0 {name=l31 lab=BIAS}
 C {lab_pin.sym} 1520 0 0 1 {name=l32 lab=VSS}
-C {lab_pin.sym} 1520 30 0 1 {name=l33 lab=SB1}
-C {sky130_fd_pr/res_high_po.sym} 1520 120 0 0 {name=Rb1 W=5.73 L=0.51 model=res_high_po spiceprefix=X mult=6}
-C {lab_pin.sym} 1520 90 0 1 {name=l34 lab=SB1}
-C {lab_pin.sym} 1520 150 0 1 {name=l35 lab=VSS}
-C {lab_pin.sym} 1500 120 0 0 {name=l36 lab=VSS}
+C {lab_pin.sym} 1520 30 0 1 {name=l33 lab=S1}
 C {sky130_fd_pr/nfet_01v8.sym} 1700 -300 0 0 {name=Mb2 L=0.15 W=10 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -132,11 +121,7 @@ nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1720 -30 0 1 {name=l45 lab=NB2}
 C {lab_pin.sym} 1680 0 0 0 {name=l46 lab=BIAS}
 C {lab_pin.sym} 1720 0 0 1 {name=l47 lab=VSS}
-C {lab_pin.sym} 1720 30 0 1 {name=l48 lab=SB2}
-C {sky130_fd_pr/res_high_po.sym} 1720 120 0 0 {name=Rb2 W=5.73 L=0.51 model=res_high_po spiceprefix=X mult=6}
-C {lab_pin.sym} 1720 90 0 1 {name=l49 lab=SB2}
-C {lab_pin.sym} 1720 150 0 1 {name=l50 lab=VSS}
-C {lab_pin.sym} 1700 120 0 0 {name=l51 lab=VSS}
+C {lab_pin.sym} 1720 30 0 1 {name=l48 lab=S1}
 C {sky130_fd_pr/nfet_01v8.sym} 1900 -300 0 0 {name=Mb3 L=0.15 W=10 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -160,11 +145,7 @@ nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1920 -30 0 1 {name=l60 lab=NB3}
 C {lab_pin.sym} 1880 0 0 0 {name=l61 lab=BIAS}
 C {lab_pin.sym} 1920 0 0 1 {name=l62 lab=VSS}
-C {lab_pin.sym} 1920 30 0 1 {name=l63 lab=SB3}
-C {sky130_fd_pr/res_high_po.sym} 1920 120 0 0 {name=Rb3 W=5.73 L=0.51 model=res_high_po spiceprefix=X mult=6}
-C {lab_pin.sym} 1920 90 0 1 {name=l64 lab=SB3}
-C {lab_pin.sym} 1920 150 0 1 {name=l65 lab=VSS}
-C {lab_pin.sym} 1900 120 0 0 {name=l66 lab=VSS}
+C {lab_pin.sym} 1920 30 0 1 {name=l63 lab=S1}
 T {three more Mr units while BOOST is high, so the
 x4 DAC current leaves BIAS at the final Vgs;
 the 10 um switches drop about 20 mV at 200 uA} 1500 200 0 0 0.2 0.2 {}
@@ -183,11 +164,7 @@ nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2320 -30 0 1 {name=l71 lab=DS}
 C {lab_pin.sym} 2280 0 0 0 {name=l72 lab=BIAS}
 C {lab_pin.sym} 2320 0 0 1 {name=l73 lab=VSS}
-C {lab_pin.sym} 2320 30 0 1 {name=l74 lab=SS}
-C {sky130_fd_pr/res_high_po.sym} 2320 120 0 0 {name=Rs W=5.73 L=0.51 model=res_high_po spiceprefix=X mult=6}
-C {lab_pin.sym} 2320 90 0 1 {name=l75 lab=SS}
-C {lab_pin.sym} 2320 150 0 1 {name=l76 lab=VSS}
-C {lab_pin.sym} 2300 120 0 0 {name=l77 lab=VSS}
+C {lab_pin.sym} 2320 30 0 1 {name=l74 lab=S1}
 T {a copy of Mr for the trim: carries M1 / 10
 only while the sense switch is closed} 2360 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 -300 0 0 {name=Mfs L=0.15 W=10 nf=2 mult=1

@@ -21,6 +21,12 @@ C {lab_pin.sym} 0 20 0 1 {name=l3 lab=G}
 C {lab_pin.sym} 0 80 0 1 {name=l4 lab=VSS}
 T {wire estimate: G runs about 120 um
 from the Cc plates to the M1 fingers} 40 30 0 0 0.2 0.2 {}
+C {capa.sym} 200 50 0 0 {name=Cbp value=100f}
+C {lab_pin.sym} 200 20 0 1 {name=l16 lab=RFIN}
+C {lab_pin.sym} 200 80 0 1 {name=l17 lab=VSS}
+T {estimate until lna_feed is drawn: Cc's bottom
+plates to substrate, four 38.8 um squares of met3
+at Magic's 12.37 aF/um2 and 40.99 aF/um} 240 30 0 0 0.2 0.2 {}
 T {BIAS FEED} 400 -200 0 0 0.4 0.4 {}
 C {sky130_fd_pr/res_high_po.sym} 400 -100 0 0 {name=Rb W=0.35 L=9.2 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 400 -130 0 1 {name=l5 lab=BIAS}

@@ -57,7 +57,7 @@ test datasheet-toml-1 {the locked limits give rows in order, with their corners}
         [dict get [lindex $rows end] name] [lmap corner [dict get $config corners] {dict get $corner name}] \
         [dict get [lindex [dict get $config corners] 1] res] [dict get [lindex [dict get $config corners] 0] params] \
         [dict get $config drawn] [dict get $config kind]
-} -result {31 gain 18 model_gain_1000 {tt ss_cold ss_hot ff_hot} high {vddd 1.8} lna_core models}
+} -result {32 gain 18 model_gain_1000 {tt ss_cold ss_hot ff_hot} high {vddd 1.8} lna_core models}
 
 test datasheet-toml-2 {strings, numbers, arrays and inline tables} -body {
     set path [makeFile "a = \"x \\\"y\\\" # z\" # note\n\[\[spec\]\]\nb = -1.5e-3\nc = \[\"p\", \"q\",\]\nd = { e = 1_000, f = true }\n" toml2.toml]
@@ -162,7 +162,7 @@ test datasheet-rows-1 {the full case: every locked row, the worst figures and th
     list [llength [dict get $result rows]] [status_of $result gain] [status_of $result trim] \
         [status_of $result model_gain] [status_of $result flow_hold] [status_of $result iip3] [status_of $result area] \
         [dict get $sources gain] [dict get $sources model_gain] [dict get $sources flow_setup] [dict get $sources area]
-} -result {31 {met 21.47338 ss_hot} {met 2.063 {ss_hot sample 4}} {met 0.34 ss_hot} {met 0.081 tt} {reported {} {}} {reported 8837.6231 {the bounding box of lna_core}} {extracted lna_core, other blocks schematic} model {lna_trim, stock OpenROAD flow} {drawn layout of lna_core}}
+} -result {32 {met 21.47338 ss_hot} {met 2.063 {ss_hot sample 4}} {met 0.34 ss_hot} {met 0.081 tt} {reported {} {}} {reported 8837.6231 {the bounding box of lna_core}} {extracted lna_core, other blocks schematic} model {lna_trim, stock OpenROAD flow} {drawn layout of lna_core}}
 
 test datasheet-rows-2 {the drawn core's own configuration} -body {
     set result [case_rows $full signoff/lna_core.toml]
@@ -228,7 +228,7 @@ test datasheet-rows-9 {the same row listed as pending is printed as pending} -bo
 test datasheet-rows-10 {a table that lacks a row of the configuration fails} -body {
     set folder [edited_case short_table {lna/spec/table.md "| outputs still unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met |\n" ""}]
     case_rows $folder
-} -returnCodes error -match glob -result {*the table has 30 rows*}
+} -returnCodes error -match glob -result {*the table has 31 rows*}
 
 test datasheet-rows-11 {a missing report fails} -body {
     set folder [edited_case no_report {}]

@@ -47,4 +47,37 @@ test routes-9 {loads must come in pairs with positive currents} -body {
     list [catch {routes::tapped 1.0 0 {1 1 2}}] [catch {routes::tapped 1.0 0 {1 -1}}] [catch {routes::tapped 1.0 0 {}}]
 } -result {1 1 1}
 
+test routes-10 {Magic's cuts: one licon in its own square, grids of via1 and via4 in larger areas} -body {
+    # via1 has a 0.055 border, 0.15 cuts and 0.17 spaces, so 2.0 x 0.3 um holds 6 by 1;
+    # via4 has 0.19, 0.8 and 0.8, so 1.6 x 3.2 um holds 1 by 2
+    list [routes::cut licon 0.17 0.17] [near [routes::cut via1 2.0 0.3] [expr {4.5 / 6}]] \
+        [near [routes::cut via1 0.3 2.0] [expr {4.5 / 6}]] [near [routes::cut via4 1.6 3.2] [expr {0.38 / 2}]]
+} -result {152.0 1 1 1}
+
+test routes-10b {an area too small for a cut fails} -body {
+    routes::cut via1 0.2 2.0
+} -returnCodes error -result {a via1 area of 0.2 x 2.0 um holds no cut}
+
+test routes-11 {a finger fed at one end is its end plus a third of its poly, whichever end is fed} -body {
+    list [near [routes::finger 600 100 ""] 300] [near [routes::finger 600 "" 100] 300]
+} -result {1 1}
+
+test routes-12 {a finger fed equally at both ends is half an end plus a twelfth of its poly} -body {
+    near [routes::finger 600 100 100] [expr {50 + 50}]
+} -result 1
+
+test routes-13 {unequal ends give the same in either order, between the two one-end cases} -body {
+    set first [routes::finger 600 100 300]
+    set second [routes::finger 600 300 100]
+    list [near $first $second] [expr {$first > [routes::finger 600 100 100]}] [expr {$first < [routes::finger 600 100 ""]}]
+} -result {1 1 1}
+
+test routes-14 {an open finger or a negative end fails} -body {
+    list [catch {routes::finger 600 "" ""} first] $first [catch {routes::finger 600 -1 100}] [catch {routes::finger 0 1 1}]
+} -result {1 {a finger needs at least one end fed} 1 1}
+
+test routes-15 {an unknown cut fails} -body {
+    routes::cut via9 1 1
+} -returnCodes error -result {no cut resistance for 'via9'}
+
 cleanupTests

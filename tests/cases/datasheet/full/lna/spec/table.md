@@ -28,6 +28,7 @@
 | core current at the corner on the code found at 27 C and 1.8 V | at least 1.9, at most 2.1 | 1.9714 | mA | ss_cold | 1.9714 | 2.0041 | met on the schematic |
 | core current after a power-up reset and a load of the stored code, with no clock or IREF | at least 1.9, at most 2.1 | 2.0173 | mA | ss_hot | 1.9862 | 2.0173 | met on the schematic |
 | codes between the stored code and the one read back after the load | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| change of M1's current over Ms's, sense switches closed at the held code, as Ls's DC resistance goes from half to all of its 900 MHz loss | at least -1, at most 1 | 0.0049734 | % | ss_hot | 0.0029879 | 0.0049734 | met on the schematic |
 | codes between the search by the logic on transistors and the same search at DC | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | model gain at 800 MHz less the transistors' at the same corner | at least -0.5, at most 0.5 | -0.018 | dB | ss_cold | -0.018 | -0.008 | met |
 | model gain at 1000 MHz less the transistors' at the same corner | at least -0.5, at most 0.5 | -0.023 | dB | ss_hot | -0.023 | -0.016 | met |
