@@ -120,6 +120,7 @@ proc places_of {kind} {
 set first [x_of [lindex [places_of M1] 0]]
 set last [x_of [lindex [places_of M1] end]]
 set middle [x_of $centre]
+set end [expr {[llength $places] - 1}]
 set gate_pin [expr {$middle - 4.0}]
 set mirror_places [lsort -integer [concat [places_of Ms] [places_of Mr] [places_of B]]]
 
@@ -151,7 +152,7 @@ set bias_top_via [list [expr {$row_switch + 3.3}] [expr {$row_switch + 3.9}]]
 set vss_bus {-37.0 -34.0}
 set vss_top [lindex $vss_bus 1]
 set ring {-6.5 -38.6 147.5 22.8}
-set switch_x [expr {[x_of 16] + 9.0}]
+set switch_x [expr {[x_of $end] + 9.0}]
 set link_x 140.0
 
 # MIRROR ROW
@@ -228,6 +229,7 @@ foreach kind $places {
         rect m2 [expr {$x + 0.18}] [lindex $bias_bus 0] [expr {$x + 0.46}] -3.01
     }
 }
+
 # A dummy's metal is wide, so a bar beside it keeps 0.28 um from its outer stripe.
 # The bars are thin because each adds its side capacitance to S1 and D1.
 foreach gap $gate_bars {
@@ -244,8 +246,9 @@ foreach gap $gate_bars {
 }
 
 # S1, D1 AND G
-# S1 is fourth and fifth metal over the row, fed at the centroid. G runs on fourth metal below the row, away from D1 above it and
-# from BIAS further down.
+# S1 is fourth and fifth metal over the row, fed at the centroid. G runs on
+# fourth metal below the row, away from D1 above it and from BIAS further down,
+# and is fed at the centroid too.
 
 band m4 [expr {$first - 3.75}] [expr {$last + 3.75}] $source_bar
 via4 [expr {$first - 3.6}] -1.9 [expr {$last + 3.6}] 2.1
@@ -431,8 +434,7 @@ rect m4 [expr {$snubber_cap_x + $snubber_side / 2 + 0.43}] [lindex $vss_bus 1] [
 
 # VSS
 # One ground: a p-tap ring, a tap strip under the mirror row and tap columns at
-# the row ends, joined in metal to the stacked VSS bus under the resistors. The
-# bus is the ground reference of the source routes, tapped at the centroid.
+# the row ends, joined in metal to the stacked VSS bus at the bottom.
 
 lassign $ring ring_left ring_bottom ring_right ring_top
 foreach {x1 y1 x2 y2} [list \
@@ -448,13 +450,13 @@ foreach {x1 y1 x2 y2} [list \
 # no first metal lies beside M1's gate strap.
 at $ring_left [lindex $tap_strip 0] $ring_right [lindex $tap_strip 1]
 sky130::subconn_draw
-foreach x [list [expr {[x_of 0] - 5.15}] [expr {[x_of 16] + 5.15}]] {
+foreach x [list [expr {[x_of 0] - 5.15}] [expr {[x_of $end] + 5.15}]] {
     tap [expr {$x - 0.085}] [lindex $tap_strip 0] [expr {$x + 0.085}] [expr {$row_cascode + 0.3}]
 }
 rect m1 [expr {[x_of 0] - 5.3}] -0.3 [expr {[x_of 0] - 3.4}] 0.3
 rect m1 [expr {[x_of 0] - 5.3}] [expr {$row_cascode - 0.3}] [expr {[x_of 0] - 1.6}] [expr {$row_cascode + 0.3}]
-rect m1 [expr {[x_of 16] + 3.4}] -0.3 [expr {[x_of 16] + 5.3}] 0.3
-rect m1 [expr {[x_of 16] + 1.6}] [expr {$row_cascode - 0.3}] [expr {[x_of 16] + 5.3}] [expr {$row_cascode + 0.3}]
+rect m1 [expr {[x_of $end] + 3.4}] -0.3 [expr {[x_of $end] + 5.3}] 0.3
+rect m1 [expr {[x_of $end] + 1.6}] [expr {$row_cascode - 0.3}] [expr {[x_of $end] + 5.3}] [expr {$row_cascode + 0.3}]
 
 band m3 [expr {$ring_left - 0.2}] [expr {$ring_right + 0.2}] $vss_bus
 band m4 [expr {$ring_left + 0.4}] [expr {$ring_right - 0.4}] $vss_bus
