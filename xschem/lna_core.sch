@@ -168,7 +168,7 @@ C {lab_pin.sym} 1900 120 0 0 {name=l66 lab=VSS}
 T {three more Mr units while BOOST is high, so the
 x4 DAC current leaves BIAS at the final Vgs;
 the 10 um switches drop about 20 mV at 200 uA} 1500 200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2300 -200 0 0 {name=Msc L=0.15 W=30 nf=6 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 2300 -200 0 0 {name=Msc L=0.15 W=30 nf=6 mult=4
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -176,7 +176,7 @@ C {lab_pin.sym} 2320 -230 0 1 {name=l67 lab=SNS}
 C {lab_pin.sym} 2280 -200 0 0 {name=l68 lab=VCAS}
 C {lab_pin.sym} 2320 -200 0 1 {name=l69 lab=VSS}
 C {lab_pin.sym} 2320 -170 0 1 {name=l70 lab=DS}
-C {sky130_fd_pr/nfet_01v8.sym} 2300 0 0 0 {name=Ms L=0.35 W=55 nf=11 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 2300 0 0 0 {name=Ms L=0.35 W=55 nf=11 mult=4
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -184,12 +184,13 @@ C {lab_pin.sym} 2320 -30 0 1 {name=l71 lab=DS}
 C {lab_pin.sym} 2280 0 0 0 {name=l72 lab=BIAS}
 C {lab_pin.sym} 2320 0 0 1 {name=l73 lab=VSS}
 C {lab_pin.sym} 2320 30 0 1 {name=l74 lab=SS}
-C {sky130_fd_pr/res_high_po.sym} 2320 120 0 0 {name=Rs W=5.73 L=0.51 model=res_high_po spiceprefix=X mult=6}
+C {sky130_fd_pr/res_high_po.sym} 2320 120 0 0 {name=Rs W=5.73 L=0.51 model=res_high_po spiceprefix=X mult=24}
 C {lab_pin.sym} 2320 90 0 1 {name=l75 lab=SS}
 C {lab_pin.sym} 2320 150 0 1 {name=l76 lab=VSS}
 C {lab_pin.sym} 2300 120 0 0 {name=l77 lab=VSS}
-T {a copy of Mr for the trim: carries M1 / 10
-only while the sense switch is closed} 2360 -20 0 0 0.2 0.2 {}
+T {four units of Mr's size for the trim, M1 / 2.5 together, carried
+only while the sense switch is closed: one unit
+left 1.2 to 1.5 % sigma against M1, four leave 0.7 to 0.8 %} 2360 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 -300 0 0 {name=Mfs L=0.15 W=10 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
