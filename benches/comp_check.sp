@@ -1,7 +1,7 @@
-lna_comp decisions at plus and minus 1 percent of twice IREF
+lna_comp decisions at plus and minus 1 percent of eight times IREF
 .include ../build/xschem/lna_comp.spice
 .param step = 0.01
-.param inom = 200u
+.param inom = 800u
 
 * SUPPLIES
 vdd vdd 0 {vdd}
@@ -23,12 +23,12 @@ ren ens sns_en 1k
 isns sns 0 pwl(0 0 20n 0 30n {ihi} {first+100n} {ihi} {first+101n} {ilo} {first+500n} {ilo}
 + {first+501n} {ihi} {first+900n} {ihi} {first+901n} {ilo} {first+1100n} {ilo} {first+1101n} {ihi}
 + {first+1300n} {ihi} {first+1301n} {ilo} {first+1500n} {ilo} {first+1501n} {inom})
-iref iref 0 pwl(0 0 20n 0 30n {inom/2})
+iref iref 0 pwl(0 0 20n 0 30n {inom/8})
 
 xcomp vdd 0 latch sns_en sns iref cmp lna_comp
 
 * PIN LOADS
-csns sns 0 70f
+csns sns 0 150f
 ciref iref 0 30p
 
 * LOGIC LOAD

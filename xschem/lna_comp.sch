@@ -15,11 +15,11 @@ C {iopin.sym} -400 200 0 0 {name=p6 lab=IREF}
 C {opin.sym} -400 240 0 0 {name=p7 lab=OUT}
 C {sky130_fd_pr/res_high_po.sym} 0 0 0 0 {name=RR1 W=6 L=21.35 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 -30 0 1 {name=l1 lab=replica_top}
-C {lab_pin.sym} 0 30 0 1 {name=l2 lab=replica_1}
+C {lab_pin.sym} 0 30 0 1 {name=l2 lab=SNS}
 C {lab_pin.sym} -20 0 0 0 {name=l3 lab=VSS}
-T {Rs1 = 2 units, Rs2 = 4 units of 1.2 kohm, 125 um2 each for 0.2 % ratio sigma} 60 -20 0 0 0.25 0.25 {}
+T {units of 1.2 kohm, 125 um2 each: Rs1 is two in parallel and Rs2 four in series, so Rs2 / Rs1 = 8 matches 0.8 mA of sense current against 100 uA, with 0.2 % ratio sigma} 60 -20 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 0 100 0 0 {name=RR2 W=6 L=21.35 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 0 70 0 1 {name=l4 lab=replica_1}
+C {lab_pin.sym} 0 70 0 1 {name=l4 lab=replica_top}
 C {lab_pin.sym} 0 130 0 1 {name=l5 lab=SNS}
 C {lab_pin.sym} -20 100 0 0 {name=l6 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 200 0 0 0 {name=RF1 W=6 L=21.35 model=res_high_po spiceprefix=X mult=1}
@@ -38,32 +38,23 @@ C {sky130_fd_pr/res_high_po.sym} 200 300 0 0 {name=RF4 W=6 L=21.35 model=res_hig
 C {lab_pin.sym} 200 270 0 1 {name=l16 lab=reference_3}
 C {lab_pin.sym} 200 330 0 1 {name=l17 lab=IREF}
 C {lab_pin.sym} 180 300 0 0 {name=l18 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 400 0 0 0 {name=RG1 W=6 L=21.35 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 400 -30 0 1 {name=l19 lab=SNS}
-C {lab_pin.sym} 400 30 0 1 {name=l20 lab=replica_2}
-C {lab_pin.sym} 380 0 0 0 {name=l21 lab=VSS}
-T {no DC current, so both gates see 4 units to VDD and the kickback stays common mode} 460 -20 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po.sym} 400 100 0 0 {name=RG2 W=6 L=21.35 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 400 70 0 1 {name=l22 lab=replica_2}
-C {lab_pin.sym} 400 130 0 1 {name=l23 lab=replica_3}
-C {lab_pin.sym} 380 100 0 0 {name=l24 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 400 200 0 0 {name=RGR W=0.35 L=7 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 400 170 0 1 {name=l25 lab=replica_3}
+C {sky130_fd_pr/res_high_po.sym} 400 200 0 0 {name=RGR W=0.35 L=2.9 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 400 170 0 1 {name=l25 lab=SNS}
 C {lab_pin.sym} 400 230 0 1 {name=l26 lab=gate_replica}
 C {lab_pin.sym} 380 200 0 0 {name=l27 lab=VSS}
-T {7.4 kohm, isolates the pin capacitance} 460 180 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po.sym} 400 300 0 0 {name=RGF W=0.35 L=7 model=res_high_po spiceprefix=X mult=1}
+T {3.1 kohm plus Rs1 here against 3.7 kohm to the IREF pin, which its capacitance holds still, so both inputs settle alike in 10 ns. At 7.4 kohm behind two more units the replica input still lacked 11 % of a DAC step at the next compare (ss_cold).} 460 180 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po.sym} 400 300 0 0 {name=RGF W=0.35 L=3.5 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 400 270 0 1 {name=l28 lab=IREF}
 C {lab_pin.sym} 400 330 0 1 {name=l29 lab=gate_reference}
 C {lab_pin.sym} 380 300 0 0 {name=l30 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 600 0 0 0 {name=CGR model=cap_mim_m3_1 W=31.6 L=31.6 MF=1 spiceprefix=X}
 C {lab_pin.sym} 600 -30 0 1 {name=l31 lab=VDD}
 C {lab_pin.sym} 600 30 0 1 {name=l32 lab=gate_replica}
-T {2 pF, 15 ns with the resistors: at 0.5 pF the clock kick (200 mV common mode) met the soft SNS node and the stiff IREF pin unequally and turned a 1 % input around at ss with res low} 660 -20 0 0 0.25 0.25 {}
+T {2 pF, 10 ns with the resistors: at 0.5 pF the clock kick (200 mV common mode) met the soft SNS node and the stiff IREF pin unequally and turned a 1 % input around at ss with res low} 660 -20 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 800 0 0 0 {name=CGF model=cap_mim_m3_1 W=31.6 L=31.6 MF=1 spiceprefix=X}
 C {lab_pin.sym} 800 -30 0 1 {name=l33 lab=VDD}
 C {lab_pin.sym} 800 30 0 1 {name=l34 lab=gate_reference}
-C {sky130_fd_pr/pfet_01v8.sym} 0 500 0 0 {name=MSR L=0.25 W=20 nf=1 mult=4
+C {sky130_fd_pr/pfet_01v8.sym} 0 500 0 0 {name=MSR L=0.25 W=20 nf=1 mult=16
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -71,7 +62,7 @@ C {lab_pin.sym} 20 530 0 1 {name=l35 lab=replica_top}
 C {lab_pin.sym} 20 470 0 1 {name=l36 lab=VDD}
 C {lab_pin.sym} -20 500 0 0 {name=l37 lab=sense_off}
 C {lab_pin.sym} 20 500 0 1 {name=l38 lab=VDD}
-T {at the VDD end, so the gate sees the whole supply; Rs1 gets twice the width of Rs2 for one Vds, and L = 0.25 keeps the leakage low at EN low} 60 480 0 0 0.25 0.25 {}
+T {at the VDD end, so the gate sees the whole supply; Rs1 gets eight times the width of Rs2 for one Vds, and L = 0.25 keeps the leakage low at EN low} 60 480 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 500 0 0 {name=MSF L=0.25 W=20 nf=1 mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -129,7 +120,7 @@ C {lab_pin.sym} 1420 1470 0 1 {name=l63 lab=clock}
 C {lab_pin.sym} 1420 1530 0 1 {name=l64 lab=VSS}
 C {lab_pin.sym} 1380 1500 0 0 {name=l65 lab=clock_n}
 C {lab_pin.sym} 1420 1500 0 1 {name=l66 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 600 1500 0 0 {name=MKR L=1 W=32 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 600 1500 0 0 {name=MKR L=1 W=48 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -137,8 +128,8 @@ C {lab_pin.sym} 620 1470 0 1 {name=l67 lab=clock}
 C {lab_pin.sym} 620 1530 0 1 {name=l68 lab=clock}
 C {lab_pin.sym} 580 1500 0 0 {name=l69 lab=gate_replica}
 C {lab_pin.sym} 620 1500 0 1 {name=l70 lab=VSS}
-T {channel charge returned to the gate as the pair turns on} 660 1480 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 1500 0 0 {name=MKF L=1 W=32 nf=1 mult=1
+T {channel charge returned to the gate as the pair turns on. Sized as the pair: at W = 32 the net clock kick reached the IREF pin and moved every later compare by 0.15 code.} 660 1480 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 1500 0 0 {name=MKF L=1 W=48 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
