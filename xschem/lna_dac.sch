@@ -25,7 +25,7 @@ C {lab_pin.sym} 20 30 0 1 {name=l1 lab=ndiode}
 C {lab_pin.sym} 20 -30 0 1 {name=l2 lab=VDD}
 C {lab_pin.sym} -20 0 0 0 {name=l3 lab=IU}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VDD}
-T {diode, 64 uA from the reference: 20 um2 against the 64 um2 of the cells at code 16} 60 -20 0 0 0.25 0.25 {}
+T {diode, 64 uA from the reference: 20 um2 against the 64 um2 of the cells at code 16. The units stay at 0.5 x 1 um: at 2.2 times their area the code sigma fell by only 5 %, since lna_ref sets most of it, and the heavier IU line put the wake 40 ns later at ss_cold.} 60 -20 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 150 0 0 {name=MDS L=0.18 W=2 nf=1 mult=20
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -364,7 +364,7 @@ C {lab_pin.sym} 4220 170 0 1 {name=l169 lab=BH_x}
 C {lab_pin.sym} 4220 230 0 1 {name=l170 lab=VSS}
 C {lab_pin.sym} 4180 200 0 0 {name=l171 lab=BOOST}
 C {lab_pin.sym} 4220 200 0 1 {name=l172 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 0 600 0 0 {name=MF L=1 W=0.5 nf=1 mult=94
+C {sky130_fd_pr/pfet_01v8.sym} 0 600 0 0 {name=MF L=1 W=0.5 nf=1 mult=96
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -372,8 +372,8 @@ C {lab_pin.sym} 20 630 0 1 {name=l173 lab=nfixed}
 C {lab_pin.sym} 20 570 0 1 {name=l174 lab=VDD}
 C {lab_pin.sym} -20 600 0 0 {name=l175 lab=IU}
 C {lab_pin.sym} 20 600 0 1 {name=l176 lab=VDD}
-T {fixed part, 94 units, 0.752 of nominal} 60 580 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 750 0 0 {name=MFS L=0.18 W=2 nf=1 mult=47
+T {fixed part, 96 units, 0.768 of nominal: code 14 with the half cell is the nominal 2.0 mA, a code below the middle, which centres the codes found over the corners} 60 580 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 750 0 0 {name=MFS L=0.18 W=2 nf=1 mult=48
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -484,7 +484,7 @@ C {lab_pin.sym} 2420 780 0 1 {name=l225 lab=IOUT}
 C {lab_pin.sym} 2420 720 0 1 {name=l226 lab=nhalf}
 C {lab_pin.sym} 2380 750 0 0 {name=l227 lab=hb}
 C {lab_pin.sym} 2420 750 0 1 {name=l228 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1000 0 0 {name=MBF L=1 W=0.5 nf=1 mult=282
+C {sky130_fd_pr/pfet_01v8.sym} 0 1000 0 0 {name=MBF L=1 W=0.5 nf=1 mult=288
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -493,7 +493,7 @@ C {lab_pin.sym} 20 970 0 1 {name=l230 lab=VDD}
 C {lab_pin.sym} -20 1000 0 0 {name=l231 lab=IU}
 C {lab_pin.sym} 20 1000 0 1 {name=l232 lab=VDD}
 T {x4 boost: three more copies of every cell} 60 980 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1150 0 0 {name=MBFS L=0.18 W=2 nf=1 mult=141
+C {sky130_fd_pr/pfet_01v8.sym} 0 1150 0 0 {name=MBFS L=0.18 W=2 nf=1 mult=144
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
