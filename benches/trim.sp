@@ -38,6 +38,7 @@ xtrim vddd 0 trim_clk rst_n en trim_start cmp ci ci ci ci ci code_load
 
 .save v(vddd) v(trim_start) v(trim_done) v(trim_fail) v(code0) v(code1) v(code2) v(code3) v(code4) v(window)
 .save v(latch) v(xanalog.xcomp.replica_top) v(xanalog.sns) v(xanalog.xcomp.reference_top) v(iref) @r.xdegen.rloss[i]
+.save v(xanalog.xcomp.gate_replica) v(xanalog.xcomp.gate_reference)
 
 * Device bypass is off, as on the other top-level benches.
 .option bypass=0
@@ -52,6 +53,7 @@ let latch = v(latch)
 let window = v(window)
 let drop_replica = v(xanalog.xcomp.replica_top) - v(xanalog.sns)
 let drop_reference = v(xanalog.xcomp.reference_top) - v(iref)
+let input = v(xanalog.xcomp.gate_replica) - v(xanalog.xcomp.gate_reference)
 let trim_start = v(trim_start)
 let trim_done = v(trim_done)
 let trim_fail = v(trim_fail)
@@ -63,6 +65,6 @@ let code4 = v(code4)
 let vddd = v(vddd)
 set wr_singlescale
 set wr_vecnames
-wrdata trim.txt vddd core trim_start trim_done trim_fail latch window drop_replica drop_reference code0 code1 code2 code3 code4
+wrdata trim.txt vddd core trim_start trim_done trim_fail latch window drop_replica drop_reference input code0 code1 code2 code3 code4
 .endc
 .end

@@ -1,11 +1,13 @@
 #!/usr/bin/env tclsh
-# Usage: tclsh scripts/settling.tcl RECORD ?-vector drop_replica? ?-settled 196e-9?
+# Usage: tclsh scripts/settling.tcl RECORD ?-vector input? ?-settled 196e-9?
 #
 # How far each step of the search had settled when the comparator judged it. For
 # every change of the code on the pins during the search, the share of the step that
-# the vector (by default the replica's sense drop) still lacked at the next LATCH
-# rise, against its value a little before the following change (-settled after the
-# step). A negative share lies past the settled value. Reads a trim bench record.
+# the vector still lacked at the next LATCH rise, against its value a little before
+# the following change (-settled after the step). A negative share lies past the
+# settled value. Reads a trim bench record. The default vector is the comparator's
+# own input, the difference of its two filtered gates, because the replica drop
+# ahead of the input filter settled well before the gate behind it did.
 
 source [file join [file dirname [file normalize [info script]]] trim.tcl]
 
@@ -64,7 +66,7 @@ proc settling::main {arguments} {
     if {[llength $arguments] % 2 == 0} {
         wave::fail "usage: tclsh scripts/settling.tcl RECORD ?-vector NAME? ?-settled SECONDS?"
     }
-    set options [wave::options {-vector drop_replica -settled 196e-9} $arguments ""]
+    set options [wave::options {-vector input -settled 196e-9} $arguments ""]
     set table [wave::read [dict get $options file]]
     set steps [settling::steps $table [dict get $options -vector] [wave::number $options -settled]]
     if {![llength $steps]} {
