@@ -35,9 +35,13 @@ let iu_ua = 1e6 * @m.xdut.xanalog.xdac.xmd.msky130_fd_pr__pfet_01v8[id]
 let mirror_pct = 100 * (iu_ua / (8 * ref_ua * (1 + copy_pct / 100)) - 1)
 let core16_ma = 1e3 * @r.xdut.xdegen.rloss[i]
 let core_per_iu = 1e3 * core16_ma / iu_ua
-* The start-up's node S, near 0 V once the start-up has let go
+print ref_ua amp_offset_mv copy_pct iu_ua mirror_pct core16_ma core_per_iu
+
+* The start-up's node S is near 0 V once the start-up has let go. An operating point of a
+* later code fell into the start-up's second state in one sample (S at 0.82 V, the core
+* current 30 % low), so the highest S over every operating point is kept.
 let start_v = v(xdut.xanalog.xref.s)
-print ref_ua amp_offset_mv copy_pct iu_ua mirror_pct core16_ma core_per_iu start_v
+set start = "$&start_v"
 
 let high = v(vddd)
 set high = "$&high"
@@ -49,6 +53,10 @@ alter vci4 dc = 0
 op
 let core = @r.xdut.xdegen.rloss[i]
 set low = "$&core"
+if v(xdut.xanalog.xref.s) > $start
+  let start_v = v(xdut.xanalog.xref.s)
+  set start = "$&start_v"
+end
 alter vci0 dc = $high
 alter vci1 dc = $high
 alter vci2 dc = $high
@@ -57,6 +65,10 @@ alter vci4 dc = $high
 op
 let core = @r.xdut.xdegen.rloss[i]
 set top = "$&core"
+if v(xdut.xanalog.xref.s) > $start
+  let start_v = v(xdut.xanalog.xref.s)
+  set start = "$&start_v"
+end
 let fit = 31 * ($target - $low) / ($top - $low)
 set fit = "$&fit"
 let below = floor(fit)
@@ -86,6 +98,10 @@ foreach trial $below $above
   alter vci4 dc = $&b4
   op
   let core = @r.xdut.xdegen.rloss[i]
+  if v(xdut.xanalog.xref.s) > $start
+    let start_v = v(xdut.xanalog.xref.s)
+    set start = "$&start_v"
+  end
   let miss = abs(core - $target) / $target
   echo "code $trial core_ma $&core"
   if miss < $error
@@ -96,6 +112,7 @@ end
 let code_fit = $fit
 let dac_code = $best
 let dac_error_pct = 100 * $error
-print code_fit dac_code dac_error_pct
+let start_v = $start
+print code_fit dac_code dac_error_pct start_v
 .endc
 .end
