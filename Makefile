@@ -100,8 +100,8 @@ model: build
 # MISMATCH
 # The trim bench's search over many samples, outside CI, JOBS ngspice runs at a
 # time. MISMATCH_CORNERS and MISMATCH_SAMPLES narrow it. signoff's verdict stays in
-# the log, and the summary fails on a sample past 5 %, a TRIM_FAIL, a missing sample
-# or a code range whose three sigma leaves 1 to 30.
+# the log, and the summary fails on a sample past 4 %, a TRIM_FAIL, a missing sample
+# or a code range whose three sigma leaves 2 to 29.
 MISMATCH_CORNERS ?= tt,ss_cold,ff_hot
 MISMATCH_SAMPLES ?= 100
 JOBS ?= 4

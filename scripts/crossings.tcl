@@ -32,14 +32,14 @@ proc crossings::toml {samples} {
         append text "\n\[\[corner\]\]\nname = \"$name\"\nprocess = \"$process\"\nvdd = $vdd\ntemp = $temp\n"
         append text "res = \"$res\"\ncap = \"$cap\"\nparams = { vddd = $vdd }\n"
     }
-    append text "\n\[\[spec\]\]\nname = \"code_range\"\nfigure = \"dac_code.code_fit\"\nmin = 1\nmax = 30\n"
+    append text "\n\[\[spec\]\]\nname = \"code_range\"\nfigure = \"dac_code.code_fit\"\nmin = 2\nmax = 29\n"
     append text "samples = $samples\nstatistic = \"3sigma\"\n"
     # Three sigma over a handful of samples says little, so a narrowed run only
     # reports the row; from 30 samples on it is judged.
     if {$samples < 30} {
         append text "stretch = true\n"
     }
-    append text "about = \"DC code for 100 uA, mean and three sigma over the mismatch samples, within the DAC's 1 to 30\"\n"
+    append text "about = \"DC code for 100 uA, mean and three sigma over the mismatch samples, within 2 to 29, a code inside the 1 to 30 that a search can end on\"\n"
     append text "\n\[\[spec\]\]\nname = \"start_released\"\nfigure = \"dac_code.start_v\"\nmax = 0.1\nunit = \"V\"\n"
     append text "samples = $samples\n"
     append text "about = \"lna_ref's start-up node S at the DC operating point of every mismatch sample: near 0 V once released\"\n"

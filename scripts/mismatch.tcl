@@ -3,11 +3,13 @@
 
 source [file join [file dirname [file normalize [info script]]] trim.tcl]
 
+# The trim is held to 4 % of 2.0 mA, inside the specification's 5 %, and the code's
+# three sigma to 2 to 29, a code inside the ends where a search raises TRIM_FAIL.
 namespace eval mismatch {
-    variable low 1.9
-    variable high 2.1
-    variable first_code 1
-    variable last_code 30
+    variable low 1.92
+    variable high 2.08
+    variable first_code 2
+    variable last_code 29
 }
 
 proc mismatch::mean {values} {
@@ -111,6 +113,10 @@ proc mismatch::collect {folder window} {
 }
 
 proc mismatch::report {corners} {
+    variable low
+    variable high
+    variable first_code
+    variable last_code
     set lines [list [format "%-8s %7s %17s %9s %6s %17s %8s %9s %5s" corner samples "untrimmed mA" codes "sigma" "mean -3s .. +3s" "worst mA" "sigma mA" fail]]
     set misses 0
     dict for {corner samples} $corners {
@@ -122,7 +128,7 @@ proc mismatch::report {corners} {
                 $trimmed_worst $trimmed_sigma $trim_fail]
             if {$outside || $trim_fail || $not_done || !$range_ok} {
                 incr misses
-                lappend lines "  $corner misses: $outside samples outside 1.9 to 2.1 mA, $trim_fail with TRIM_FAIL, $not_done without TRIM_DONE, code mean +- 3 sigma [expr {$range_ok ? {within} : {outside}}] 1 to 30"
+                lappend lines "  $corner misses: $outside samples outside $low to $high mA, $trim_fail with TRIM_FAIL, $not_done without TRIM_DONE, code mean +- 3 sigma [expr {$range_ok ? {within} : {outside}}] $first_code to $last_code"
             }
         }
     }

@@ -19,9 +19,9 @@ test crossings-3 {fast and hot at low supply, logic supply with it} -body {
     corner_block [crossings::toml 30] ff_hot_lowvdd
 } -result "process = \"ff\"\nvdd = 1.62\ntemp = 85\nres = \"low\"\ncap = \"low\"\nparams = { vddd = 1.62 }"
 
-test crossings-4 {the code row holds mean and three sigma within 1 to 30} -body {
+test crossings-4 {the code row holds mean and three sigma within 2 to 29} -body {
     set text [crossings::toml 30]
-    list [regexp {figure = "dac_code.code_fit"\nmin = 1\nmax = 30\nsamples = 30\nstatistic = "3sigma"} $text] \
+    list [regexp {figure = "dac_code.code_fit"\nmin = 2\nmax = 29\nsamples = 30\nstatistic = "3sigma"} $text] \
         [regexp {include = "signoff/lna.toml"} $text]
 } -result {1 1}
 

@@ -56,13 +56,21 @@ test mismatch-1.2 {the worst trimmed current is the farthest from 2.0 mA, in eit
     list [lindex [corner_line $output ff_hot] 10] [lindex [corner_line $output ss_cold] 10]
 } -result {2.0700 2.0700}
 
-test mismatch-1.3 {a sample past 5 % fails the run} -setup {
-    search_record wide tt 1 2.0e-3 2.0e-3 15
-    set folder [search_record wide tt 2 2.0e-3 2.12e-3 15]
+test mismatch-1.3 {a sample past 4 % fails the run, on either side} -setup {
+    search_record wide tt 1 2.0e-3 2.09e-3 15
+    search_record wide tt 2 2.0e-3 1.91e-3 15
+    set folder [search_record wide tt 3 2.0e-3 2.0e-3 15]
 } -body {
     catch {script mismatch [list $folder]} output
-    string match "*tt misses: 1 samples outside 1.9 to 2.1 mA*" $output
+    string match "*tt misses: 2 samples outside 1.92 to 2.08 mA*" $output
 } -result 1
+
+test mismatch-1.3.1 {samples just inside 4 % pass} -setup {
+    search_record inside tt 1 2.0e-3 2.078e-3 15
+    set folder [search_record inside tt 2 2.0e-3 1.922e-3 15]
+} -body {
+    list [catch {script mismatch [list $folder]} output] [lindex [corner_line $output tt] end]
+} -result {0 0}
 
 test mismatch-1.4 {a search that ends with TRIM_FAIL is counted and fails the run} -setup {
     search_record failed ss_cold 1 1.8e-3 2.0e-3 28
@@ -72,14 +80,37 @@ test mismatch-1.4 {a search that ends with TRIM_FAIL is counted and fails the ru
     list [lindex [corner_line $output ss_cold] end] [string match "*1 with TRIM_FAIL*" $output]
 } -result {1 1}
 
-test mismatch-1.5 {a code spread whose three sigma leaves 1 to 30 fails the run} -setup {
-    search_record spread ss_cold 1 2.0e-3 2.0e-3 22
-    search_record spread ss_cold 2 2.0e-3 2.0e-3 30
-    set folder [search_record spread ss_cold 3 2.0e-3 2.0e-3 26]
+# Codes one apart have a sigma of exactly one code.
+test mismatch-1.5 {a code spread whose mean plus three sigma passes 29 fails the run} -setup {
+    search_record high ss_cold 1 2.0e-3 2.0e-3 26
+    search_record high ss_cold 2 2.0e-3 2.0e-3 28
+    set folder [search_record high ss_cold 3 2.0e-3 2.0e-3 27]
 } -body {
     catch {script mismatch [list $folder]} output
-    string match "*code mean +- 3 sigma outside 1 to 30*" $output
+    string match "*code mean +- 3 sigma outside 2 to 29*" $output
 } -result 1
+
+test mismatch-1.5.1 {a code spread whose mean less three sigma passes 2 fails the run} -setup {
+    search_record low ff_hot 1 2.0e-3 2.0e-3 3
+    search_record low ff_hot 2 2.0e-3 2.0e-3 5
+    set folder [search_record low ff_hot 3 2.0e-3 2.0e-3 4]
+} -body {
+    catch {script mismatch [list $folder]} output
+    string match "*code mean +- 3 sigma outside 2 to 29*" $output
+} -result 1
+
+test mismatch-1.5.2 {spreads that reach 2 and 29 exactly pass} -setup {
+    search_record edges ff_hot 1 2.0e-3 2.0e-3 4
+    search_record edges ff_hot 2 2.0e-3 2.0e-3 6
+    search_record edges ff_hot 3 2.0e-3 2.0e-3 5
+    search_record edges ss_cold 1 2.0e-3 2.0e-3 25
+    search_record edges ss_cold 2 2.0e-3 2.0e-3 27
+    set folder [search_record edges ss_cold 3 2.0e-3 2.0e-3 26]
+} -body {
+    catch {script mismatch [list $folder]} output
+    list [string match "*mismatch: 0 corners miss*" $output] [lindex [corner_line $output ff_hot] 7] \
+        [lindex [corner_line $output ss_cold] 9]
+} -result {1 2.00 29.00}
 
 test mismatch-2.1 {a sample folder without its record fails} -setup {
     set folder [search_record lost tt 1 2.0e-3 2.0e-3 15]
