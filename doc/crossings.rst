@@ -50,9 +50,11 @@ The logic supply VDDD follows VDD at every crossing.
 Runs
 ----
 
-Both runs come from one ``make crossings JOBS=3`` on 2026-12-25, at the
-circuit of this commit (lna_ref with MSV as nfet_01v8_lvt), with lna_core
-extracted from its layout and the other blocks from their schematics.
+Runs C1 and C2 come from one ``make crossings JOBS=3`` on 2026-12-25, at the
+circuit of commit 93d9787 (lna_ref with MSV as nfet_01v8_lvt), with lna_core
+extracted from its layout and the other blocks from their schematics. The
+code row was then held to 1 to 30. The runs from C3 on follow under The code's
+spread on this circuit.
 
 Run C1, the benches: ``signoff sim build/crossings/lna_crossings.toml ac noise
 stability startup refloop dac_sweep comp_check wakeup powerdown --corner
@@ -327,6 +329,265 @@ Attempts recorded on this row:
    tt, and the mean plus three sigma was still 30.06 at ss_cold, because the
    DAC with the replica mirror (2.7 % at ss_cold) is the larger share.
 
-The row stays in ``signoff/pending``. The next step is the DAC's unit
-devices (0.5 x 1 um) and the replica mirror Mr in the drawn core, together
-with the larger reference devices of attempt 3.
+The row stays in ``signoff/pending``. The next attempts follow under The
+code's spread on this circuit.
+
+The code's spread on this circuit
+---------------------------------
+
+The row is now held to 2 to 29, so that the mean and three sigma keep a code
+inside the ends where a search raises TRIM_FAIL. The DAC's fixed part is 96
+units in place of 94, so code 14 with the half cell is the nominal 2.0 mA,
+which moves every code one down. The four sense units and the comparator's
+changes (the record Mismatch) do not touch the DC code.
+
+Run C3: ``tclsh scripts/crossings.tcl -j 2 -samples 30 mismatch`` on
+2026-12-26, at the circuit of this commit with lna_core extracted from its
+layout. The DC code has no sense current, so the drawing's single sense unit
+does not bear on it. The run draws the same mismatch as run C2, so every mean
+is exactly one code lower and every sigma the same:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - samples
+     - mean
+     - sigma
+     - mean -3 to +3 sigma
+   * - tt
+     - 30
+     - 13.94
+     - 1.88
+     - 8.29 to 19.59
+   * - ss_cold
+     - 30
+     - 22.64
+     - 2.48
+     - 15.21 to 30.08
+   * - ss_hot
+     - 30
+     - 22.38
+     - 2.06
+     - 16.20 to 28.56
+   * - ff_hot
+     - 30
+     - 5.25
+     - 1.46
+     - 0.87 to 9.64
+   * - ss_cold_rlow
+     - 30
+     - 6.06
+     - 1.78
+     - 0.71 to 11.41
+   * - ff_hot_lowvdd
+     - 30
+     - 6.03
+     - 1.48
+     - 1.60 to 10.47
+   * - ff_cold_rhigh
+     - 30
+     - 22.88
+     - 2.47
+     - 15.47 to 30.28
+   * - ff_hot_rhigh
+     - 30
+     - 21.93
+     - 2.01
+     - 15.91 to 27.96
+   * - ss_hot_rlow
+     - 30
+     - 5.66
+     - 1.50
+     - 1.16 to 10.16
+
+**Missed: 0.71 at ss_cold_rlow and 30.28 at ff_cold_rhigh** against 2 to 29.
+The span is centred, but 29.6 codes are needed for 27. In these 30 draws the
+ends need 14 to 26 % less sigma.
+
+Where the spread comes from
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The runs below use COPY, the crossings' configuration without lna_core's
+layout entry, so that the core is simulated from its schematic, and the
+previous circuit's runs use the netlists of commit 93d9787 in it. All are
+from 2026-12-26.
+
+- Run C4: ``signoff sim COPY dac_code --corner tt,ss_cold,ff_hot,
+  ff_cold_rhigh,ss_cold_rlow --samples 100 -j 2``, previous circuit.
+- Run C5: ``signoff sim COPY dac_code --corner`` with all nine, ``--samples
+  30 -j 2``, this circuit with lna_ref's devices at four times their area.
+- Run C6: the same as C5 on this circuit.
+- Run C7: a deck outside the repository that reads the DAC's output from its
+  switch currents, 100 samples at ss_cold on this circuit, with lna_core
+  extracted and as a schematic.
+
+The dac_code bench splits the core current at code 16 into IU, the current
+that lna_ref delivers, and the core current per microampere of IU, which is
+the DAC with the replica mirror in the core. Over 100 samples of the previous
+circuit (run C4):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - IU sigma, %
+     - core per IU sigma, %
+     - code sigma
+   * - tt
+     - 1.78
+     - 1.36
+     - 1.42
+   * - ss_cold
+     - 2.22
+     - 1.59
+     - 1.98
+   * - ff_hot
+     - 1.53
+     - 1.19
+     - 1.05
+   * - ss_cold_rlow
+     - 2.04
+     - 1.42
+     - 1.38
+   * - ff_cold_rhigh
+     - 1.98
+     - 1.66
+     - 1.88
+
+``sense_split`` splits the second share further (run M3 of the record
+Mismatch): Mr against M1 is 1.28, 1.44 and 1.17 % at tt, ss_cold and ff_hot,
+and the DAC's output against its diode 1.02, 1.21 and 0.88 %. So lna_ref sets
+the larger share, not the DAC. Note that at ss_cold IU sits near 0.3 V, where
+lna_ref's output mirror is close to leaving saturation, so part of the DAC
+diode's mismatch shows up as a change of IU. The split between the shares
+then moves with the draw while the total does not. Over 100 samples at
+ss_cold (run C7) the extracted core gave IU 1.89 %, the DAC 1.41 % and Mr
+against M1 1.58 %, and the schematic core 2.22, 1.08 and 1.35 %, with the
+core current at 2.79 and 2.80 % in both. The attempts below therefore compare
+whole codes over the same draws.
+
+Attempts on this circuit
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each copy keeps the device count, so it draws the same mismatch as the
+circuit it starts from and the change in sigma is the change's own. Runs
+``signoff sim COPY dac_code --corner ss_cold,ff_hot --samples 50 -j 2`` on
+copies of the previous circuit's netlists edited outside the repository:
+
+.. list-table:: Code sigma over the same 50 draws
+   :header-rows: 1
+
+   * - copy
+     - ss_cold
+     - ff_hot
+     - cost
+   * - previous circuit
+     - 2.06
+     - 1.10
+     -
+   * - 4. DAC units 1 x 2 um (four times the area)
+     - 1.86 (-10 %)
+     - 1.03 (-6 %)
+     - IU 34 mV lower (0.245 V at ss_cold_rlow), IU's gate line four times as
+       heavy
+   * - 5. DAC units 0.7 x 1.4 um
+     - 1.97 (-4 %)
+     - 1.06 (-4 %)
+     - IU 20 mV lower
+   * - 6. Mr two units, the DAC output doubled
+     - 1.97 (-4 %)
+     - 1.04 (-5 %)
+     - 0.36 mW more at tt, IU's gate line twice as heavy
+   * - 7. attempts 4 and 6 together
+     - 1.81 (-12 %)
+     - 0.97 (-12 %)
+     - both
+   * - 8. four times the area in lna_ref (as attempt 3)
+     - 1.51 (-27 %)
+     - 0.85 (-23 %)
+     - lna_ref only
+   * - 8 with DAC units 0.7 x 1.4 um
+     - 1.40 (-32 %)
+     - 0.80 (-27 %)
+     - as 5
+
+In attempt 4 one sample at ss_cold is left out, where the operating point of
+code 31 fell into the start-up's second state. A heavier IU line also delays
+the wake. With DAC units of 0.8 x 1.4 um (2.2 times the area, IU within 5 mV
+of today), the wakeup bench at ss_cold on the schematic core went from 154.4
+to 195.6 ns, and the core current was still 1.69 mA at 500 ns against
+2.01 mA, because IU came down later than the one-shot (2026-12-26). The DAC's
+units therefore stay at 0.5 x 1 um and Mr at one unit.
+
+Run C5 puts attempt 8 on this circuit at every corner and crossing, against
+run C6 without it:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - sigma, this circuit (C6)
+     - sigma, lna_ref at four times the area (C5)
+     - change
+     - C5 mean -3 to +3 sigma
+   * - tt
+     - 1.68
+     - 1.27
+     - -24 %
+     - 10.41 to 18.04
+   * - ss_cold
+     - 2.30
+     - 1.72
+     - -25 %
+     - 17.60 to 27.91
+   * - ss_hot
+     - 1.94
+     - 1.47
+     - -24 %
+     - 18.01 to 26.81
+   * - ff_hot
+     - 1.24
+     - 0.96
+     - -23 %
+     - 2.82 to 8.57
+   * - ss_cold_rlow
+     - 1.61
+     - 1.19
+     - -26 %
+     - 2.78 to 9.94
+   * - ff_hot_lowvdd
+     - 1.26
+     - 0.98
+     - -22 %
+     - 3.55 to 9.41
+   * - ff_cold_rhigh
+     - 2.21
+     - 1.65
+     - -25 %
+     - 18.28 to 28.18
+   * - ff_hot_rhigh
+     - 1.80
+     - 1.38
+     - -23 %
+     - 18.09 to 26.34
+   * - ss_hot_rlow
+     - 1.33
+     - 1.02
+     - -23 %
+     - 2.85 to 8.96
+
+Every sigma falls by 22 to 26 %, and the row would hold with 0.8 code to
+spare at either end on the schematic core. Run C6 left out one sample at
+ss_cold and one at ss_cold_rlow whose operating points fell into the
+start-up's second state (node S at 0.82 and 0.87 V). The dac_code bench now
+keeps the highest S over all its operating points, so the start_released row
+catches such a sample rather than a wrong code. Note that the extracted core
+sits 0.6 to 0.9 code above the schematic one, and that referring the mirror's
+sources to M1's source will move ss_cold about 0.7 code up and ff_hot about
+0.6 code down (the record Mismatch, the mean of the Ms match), which leaves
+little margin.
+
+The row stays in ``signoff/pending``. It needs lna_ref's devices at about
+four times their area. The DAC's unit area is the next step only if that
+leaves the ends short.
