@@ -583,7 +583,7 @@ ss_cold and one at ss_cold_rlow whose operating points fell into the
 start-up's second state (node S at 0.82 and 0.87 V). The dac_code bench now
 keeps the highest S over all its operating points, so the start_released row
 catches such a sample rather than a wrong code. Note that the extracted core
-sits 0.6 to 0.9 code above the schematic one, and that referring the mirror's
+sits 0.4 to 0.9 code above the schematic one (runs C3 and C6), and that referring the mirror's
 sources to M1's source will move ss_cold about 0.7 code up and ff_hot about
 0.6 code down (the record Mismatch, the mean of the Ms match), which leaves
 little margin.
