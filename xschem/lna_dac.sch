@@ -25,7 +25,7 @@ C {lab_pin.sym} 20 30 0 1 {name=l1 lab=ndiode}
 C {lab_pin.sym} 20 -30 0 1 {name=l2 lab=VDD}
 C {lab_pin.sym} -20 0 0 0 {name=l3 lab=IU}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VDD}
-T {diode, 64 uA from the reference: 20 um2 against the 64 um2 of the cells at code 16. The units stay at 0.5 x 1 um: at 2.2 times their area the code sigma fell by only 5 %, since lna_ref sets most of it, and the heavier IU line put the wake 40 ns later at ss_cold.} 60 -20 0 0 0.25 0.25 {}
+T {diode, 64 uA from the reference: 20 um2 against the 64 um2 of the cells at code 16. The units stay at 0.5 x 1 um: at twice their area the code sigma fell by only 4 %, since lna_ref sets most of it, and at 2.2 times the heavier IU line put the wake 40 ns later at ss_cold.} 60 -20 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 150 0 0 {name=MDS L=0.18 W=2 nf=1 mult=20
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
