@@ -29,26 +29,28 @@ xdut vdd vddd 0 rfin rfout en iref trim_clk trim_start rst_n code_load ci0 ci1 c
 set wr_singlescale
 set wr_vecnames
 
-* The core current at the DC code's operating point, which the end of each
-* record must reach.
+* The core current (M1's, through the tank, as dc_trim.inc reads it) at the DC
+* code's operating point, which the end of each record must reach.
 print dc_core_ma > wake_dc.txt
 
 * The records run about 300 ns past the one-shot's end at ss and 85 C, the
 * latest corner, because G settles its last millivolt through Rb with 130 to
 * 200 ns.
-save v(vdd) v(en) v(rfout) v(src) @r.xdut.xdegen.rloss[i] v(xdut.xanalog.fs)
+save v(vdd) v(en) v(rfout) v(src) @r.xdut.xanalog.xtank.rloss[i] @r.xdut.xanalog.xtank.xrdeq.rbody[i] v(xdut.xanalog.fs)
 + v(xdut.xanalog.boost) v(xdut.xanalog.ready) v(xdut.xanalog.vcas) v(xdut.xanalog.bias) v(xdut.xanalog.g)
 
 * SETTLED POWER-DOWN
 tran 50p 720n 0 50p
-wrdata wake_settled.txt v(en) v(rfout) v(src) @r.xdut.xdegen.rloss[i] v(xdut.xanalog.fs)
+let core = @r.xdut.xanalog.xtank.rloss[i] + @r.xdut.xanalog.xtank.xrdeq.rbody[i]
+wrdata wake_settled.txt v(en) v(rfout) v(src) core v(xdut.xanalog.fs)
 + v(xdut.xanalog.boost) v(xdut.xanalog.ready) v(xdut.xanalog.vcas) v(xdut.xanalog.bias) v(xdut.xanalog.g)
 
 * SHORT EN-LOW PULSE
 let high = v(vdd)[0]
 alter @ven[pwl] = [ 0 0 20n 0 20.5n $&high 80n $&high 80.5n 0 120n 0 120.5n $&high ]
 tran 50p 820n 0 50p
-wrdata wake_pulse.txt v(en) v(rfout) v(src) @r.xdut.xdegen.rloss[i] v(xdut.xanalog.fs)
+let core = @r.xdut.xanalog.xtank.rloss[i] + @r.xdut.xanalog.xtank.xrdeq.rbody[i]
+wrdata wake_pulse.txt v(en) v(rfout) v(src) core v(xdut.xanalog.fs)
 + v(xdut.xanalog.boost) v(xdut.xanalog.ready) v(xdut.xanalog.vcas) v(xdut.xanalog.bias) v(xdut.xanalog.g)
 .endc
 .end

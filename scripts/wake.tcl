@@ -134,7 +134,7 @@ proc wake::dc {path} {
 # figure.
 proc wake::main {arguments} {
     set options [wave::options {-f 900e6 -band 1.0 -limit 0.005 -enable v(en) -output v(rfout) -source v(src)
-        -current @r.xdut.xdegen.rloss[i] -switch v(xdut.xanalog.fs) -pulse {} -dc {}} \
+        -current core -switch v(xdut.xanalog.fs) -pulse {} -dc {}} \
         $arguments wake_settled.txt]
     set folder [file dirname [dict get $options file]]
     set files [dict create settled [dict get $options file] pulse [dict get $options -pulse]]

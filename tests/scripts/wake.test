@@ -28,7 +28,7 @@ proc near {value expected tolerance} {
 set pulse {($t < 50e-9 || ($t >= 110e-9 && $t < 150e-9) ? 0.0 : 1.8)}
 set late_below {0.9 + 0.05 * ($t < 150e-9 ? 0 : 1 - exp(-($t - 150e-9) / 50e-9)) * sin(2 * acos(-1) * 900e6 * $t)}
 set late_above {0.9 + 0.05 * ($t < 150e-9 ? 2 : 1 + exp(-($t - 150e-9) / 50e-9)) * sin(2 * acos(-1) * 900e6 * $t)}
-set header {time v(en) v(rfout) v(src) @r.xdut.xdegen.rloss[i] v(xdut.xanalog.fs)}
+set header {time v(en) v(rfout) v(src) core v(xdut.xanalog.fs)}
 
 # CORE CURRENT AND SWITCH
 # 2 mA with a 0.1 mA ripple at 900 MHz, after EN off by a factor that decays
@@ -192,6 +192,6 @@ test wake-18 {a record without the core current fails} -body {
     set settled [sampled wk18s.txt $short 0 600e-9 20e-12 [list $en $below $source $fs]]
     set pulsed [sampled wk18p.txt $header 0 700e-9 20e-12 [list $pulse $late_below $source $late_flat $late_fs]]
     script wake [list $settled -pulse $pulsed -dc $dc]
-} -returnCodes error -match glob -result {*no vector '@r.xdut.xdegen.rloss\[i\]'*}
+} -returnCodes error -match glob -result {*no vector 'core'*}
 
 cleanupTests
