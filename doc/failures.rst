@@ -74,8 +74,10 @@ Two causes were found:
   flops switch on steps of a few picoseconds, and the search then came out the
   same at two stop times. Device bypass is off in both benches.
 
-The finer steps cost time. A trim run now takes about 3.5 minutes on one
-thread, against the target of one minute. This is listed as pending.
+The finer steps cost time, and a trim run took about 3.5 minutes on one
+thread at first. The trim bench has since moved to the RTL through d_cosim
+with decision windows (the notes below), and a sample takes 34 s at ss_cold on
+a quiet machine, so nothing of this stays pending.
 
 Comparator decisions at the slow corner
 ---------------------------------------
@@ -89,7 +91,8 @@ about 0.3 ns, so the latch settled on the wrong side. The trim bench now runs
 with trtol = 1, which gave 40 steps through the decision and the right bit
 (sample 5, ss_cold). The system bench already runs at reltol = 1e-4, which
 tightens the same truncation-error test tenfold. With trtol = 1 a trim sample
-takes about 12 minutes of one thread, against 3.5 before; this stays pending.
+took about 12 minutes of one thread. The decision windows below replaced
+trtol = 1 and brought a sample to well under a minute.
 
 Reference mismatch and the trim range
 -------------------------------------
