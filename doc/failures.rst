@@ -369,3 +369,69 @@ Flow: slack report of a path group with a space
 The flow script first failed on its slack report, because OpenSTA names the
 set_max_delay group "path delay", with a space. The reader now takes group
 names with spaces and still fails on any other line.
+
+Fast start that overshoots
+--------------------------
+
+From a settled power-down at ss_cold the core current peaked at 3.6 mA and was
+still 28 % high 300 ns after EN, with 5.5 to 10 mA peaks at the other corners,
+while the wake row passed because the 900 MHz gain moves little with current.
+READY came while VCAS was still charging, so the x4 boost drove BIAS towards
+VDD through the starved replica, and the fast-start switch, in subthreshold at
+ss_cold (3.4 kohm), then charged G past its final value. The one-shot now
+starts on READY and the cascode bias together, ENB holds G and BIAS at VSS
+until the cascodes are up, the switch is an lvt device, and after its hard-on
+phase it keeps G tracking BIAS through a replica level until IU has settled.
+The wakeup bench prints the current's error from 300 ns on, held by the row
+wake_current (wakeup bench at the four corners, 2026-12-26).
+
+We met four failures on the way there:
+
+- A one-shot ended by an RC timer from READY left 6.3 to 6.9 % of core
+  current at 300 ns at ss_hot_rlow, because the timer follows the resistor and
+  capacitor corners while IU's settling follows the transistors. The held
+  replica phase removed the dependence on the pulse's end.
+- With the boost ending together with the hard-on phase, G was left 16 mV
+  above BIAS at ss_cold (+11 % at 230 ns), from the step BIAS takes when the
+  boost stops. The hard-on phase now outlasts the boost by 14 to 27 ns.
+- Three timer resistors on one small inverter held its output near half of
+  VDD at ss_cold_rlow. The timers now have a driver of their own.
+- A cascode detector at half of the replica's current fired at about 1.08 V
+  of VCAS at ss_cold. It now fires at a quarter, 0.90 to 0.97 V.
+
+Five changes to lna_ref's start-up that would have brought READY within 60 ns
+were not kept: each slowed IU at ss_hot (to 248 to 264 ns) or took the loop's
+phase margin under 45 deg at ss_cold (startup bench, 2026-12-26).
+
+Comparator input filters lagging each step
+------------------------------------------
+
+At ss_cold the comparator's replica input still lacked up to 26 % of a DAC step
+at the LATCH rise, 0.9 code after the 8-code step of bit 4, because its filter
+ran through 7.4 kohm, two resistor units and Rs1 into about 2.7 pF. Waiting a
+second clock before the last compare alone would have left the earlier bits
+leaning more than the last. The filters were made fast enough to settle both
+inputs in about 10 ns. That let the clock's kick reach the IREF pin and move
+later compares by about 0.15 code, so the kickback dummies are now sized as
+the input pair, which leaves under 0.01 code (trim bench with the comparator
+inputs recorded, ss_cold, 2026-12-26). The comparator ramp bench, at 0.2 ns
+steps, gave wrong decisions and now runs at 0.1 ns.
+
+Larger DAC units and the wake
+-----------------------------
+
+DAC units of 2.2 times the area cut the code's sigma by only 4 % and moved the
+wake at ss_cold from 154.4 to 195.6 ns, because IU came down after the
+one-shot ended, and units of four times the area left IU 34 mV short of
+headroom at ss_cold_rlow. The DAC kept its 0.5 x 1 um units. The larger share
+of the code's spread was found in lna_ref's output current (1.5 to 2.2 %
+sigma against 1.2 to 1.7 % for the DAC with Mr).
+
+Start-up state in a DC operating point
+--------------------------------------
+
+In one ss_cold sample and one ss_cold_rlow sample an operating point of a later
+code fell into lna_ref's start-up state (S at 0.82 V, core current 30 % low),
+which the dac_code bench had missed because it read S at its first operating
+point only. It now keeps the highest S over every operating point, and the
+crossings' start_released row judges it.
