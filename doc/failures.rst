@@ -435,3 +435,38 @@ code fell into lna_ref's start-up state (S at 0.82 V, core current 30 % low),
 which the dac_code bench had missed because it read S at its first operating
 point only. It now keeps the highest S over every operating point, and the
 crossings' start_released row judges it.
+
+Pad load on RFIN
+----------------
+
+With the 200 fF pad and ESD load and Cc's 100 fF bottom plate put on RFIN,
+which no bench had carried, S11 rose to -7.28 dB at tt and -6.68 dB at
+ff_hot, failing the specification's -8 dB at every corner (ac bench,
+2026-12-25). The gate coil and the pad now form one board subcircuit, so no
+bench can have one without the other, and the input network was re-centred
+with Lg, Ls and the tank.
+
+Input resistance after the Kelvin tap
+-------------------------------------
+
+With the mirror's sources moved from their copy resistors onto S1 through the
+Kelvin tap, the input resistance went to -0.54 ohm at 3.1 GHz at ss_cold and
+-1.16 ohm at ss_cold_rlow, because the boost units' junctions on S1 lower the
+resonance of Ls with what loads that node. A larger snubber capacitor and the
+re-centring brought it back above zero, at a cost of about 0.09 dB of NF.
+
+Core current read through the tank
+----------------------------------
+
+Once Ls also carries the mirror's current, the core current is read as M1's
+through the tank. The first reading was 0.1 mA low, because the netlist's pin
+order of the de-Q resistor made its current negative. Its pins in lna_tank's
+schematic were swapped, so the two currents add with one sign.
+
+Gate wiring with both finger ends contacted
+-------------------------------------------
+
+The first layout with M1's gates contacted at both ends put 167 fF on G, from a
+wide gate bus doubled on the fifth metal and wide bars and straps. A 1 um bus
+fed at the centroid, thin bars and source and drain metal over part of each
+stripe brought it to 114 fF.
