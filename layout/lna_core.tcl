@@ -103,14 +103,15 @@ cellname create lna_core
 load lna_core
 
 # PLAN
-# Units of one size in one row at one pitch: Ms on M1's centroid, Mr and the
-# boost units in mirrored pairs around it, M1 on the other places and a dummy
-# at each end. Changing a unit count means changing this list alone, as long
-# as the row stays symmetric about the centroid.
+# Units of one size in one row at one pitch: the four Ms units in two mirrored
+# pairs about M1's centroid, Mr and the boost units in mirrored pairs, M1 on
+# the other places and a dummy at each end. Changing a unit count means
+# changing this list alone, as long as the row stays symmetric about the
+# centroid.
 
 set pitch 8.0
-set places {dummy M1 M1 B M1 Mr M1 M1 Ms M1 M1 B M1 B M1 M1 dummy}
-set centre [expr {([llength $places] - 1) / 2}]
+set places {dummy M1 M1 B M1 M1 Ms M1 Ms Mr B Ms M1 Ms M1 M1 B M1 M1 dummy}
+set centre [expr {([llength $places] - 1) / 2.0}]
 proc x_of {place} {
     return [expr {$place * $::pitch}]
 }
@@ -136,24 +137,26 @@ set row_switch 15.4
 set source_bar {-2.2 2.4}
 set source_strap {-2.2 0.8}
 set drain_bar {3.35 3.85}
-set gate_bus {-7.0 -6.0}
+set joint_bar {4.8 5.4}
+set gate_bus {-7.0 -5.0}
 set gate_via {-6.85 -6.15}
 set gate_bottom {-3.02 -2.66}
 set gate_top {2.66 2.89}
 set bar_width 0.14
 set tap_strip {-3.95 -3.78}
 set bias_bus {-8.6 -8.0}
-set sense_bus {-13.6 -9.2}
+set sense_bus {-17.2 -9.2}
 set out_bus [list [expr {$row_cascode + 3.3}] [expr {$row_cascode + 4.5}]]
 set out_via [list [expr {$row_cascode + 3.4}] [expr {$row_cascode + 4.4}]]
 set cascode_bar [list [expr {$row_cascode + 5.0}] [expr {$row_cascode + 5.5}]]
 set bias_top [list [expr {$row_switch + 3.2}] [expr {$row_switch + 4.0}]]
 set bias_top_via [list [expr {$row_switch + 3.3}] [expr {$row_switch + 3.9}]]
+set sns_bus [list [expr {$row_switch + 5.0}] [expr {$row_switch + 5.8}]]
 set vss_bus {-37.0 -34.0}
 set vss_top [lindex $vss_bus 1]
-set ring {-6.5 -38.6 147.5 22.8}
+set ring [list -6.5 -38.6 [expr {[x_of $end] + 19.5}] 22.8]
 set switch_x [expr {[x_of $end] + 9.0}]
-set link_x 140.0
+set link_x [expr {[x_of $end] + 12.0}]
 
 # MIRROR ROW
 # Every unit has its gate contacted at both finger ends. Stripe k sits at
@@ -300,6 +303,16 @@ foreach kind $places {
 rect m1 [expr {$first - 2.02}] [expr {$row_cascode + 2.66}] [expr {$last + 2.02}] [expr {$row_cascode + 2.89}]
 band m3 [expr {$first - 3.75}] [expr {$last + 3.75}] $out_bus
 
+# The schematic has one DS node for the four Ms and Msc units, so their joints
+# are tied on third metal between the rows, clear of the D1 bar.
+foreach place [places_of Ms] {
+    lassign [stripes [x_of $place] 7 0.48] drains sources
+    foreach stripe $sources {
+        via2 [expr {$stripe - 0.14}] [lindex $joint_bar 0] [expr {$stripe + 0.14}] [lindex $joint_bar 1]
+    }
+}
+band m3 [expr {[x_of [lindex [places_of Ms] 0]] - 1.2}] [expr {[x_of [lindex [places_of Ms] end]] + 1.2}] $joint_bar
+
 # SWITCHES
 # The boost switches sit over their cascodes and feed BIAS from above. The
 # fast-start switch sits past the right-hand dummy, between G and BIAS.
@@ -329,17 +342,19 @@ foreach place $boost_places {
 rect m1 [expr {[x_of [lindex $boost_places 0]] + 0.76}] [expr {$row_switch + 2.66}] [expr {[x_of [lindex $boost_places end]] + 1.06}] [expr {$row_switch + 2.89}]
 band m3 [expr {[x_of [lindex $boost_places 0]] - 1.0}] [expr {$link_x + 0.5}] $bias_top
 
-# Mrc's drains rise to the upper BIAS bus, Msc's to the SNS pin
+# Mrc's drains rise to the upper BIAS bus, the four Msc units' to the SNS bus above it
 foreach place [places_of Mr] {
     set x [x_of $place]
     rect m2 [expr {$x - 0.3}] [lindex $cascode_bar 0] [expr {$x + 0.3}] [lindex $bias_top 1]
     via2 [expr {$x - 0.2}] [lindex $bias_top_via 0] [expr {$x + 0.2}] [lindex $bias_top_via 1]
 }
-set sense_top [expr {$row_switch + 6.0}]
-foreach place [places_of Ms] {
+set sense_places [places_of Ms]
+foreach place $sense_places {
     set x [x_of $place]
-    rect m2 [expr {$x - 0.3}] [lindex $cascode_bar 0] [expr {$x + 0.3}] $sense_top
+    rect m2 [expr {$x - 0.3}] [lindex $cascode_bar 0] [expr {$x + 0.3}] [lindex $sns_bus 1]
+    via2 [expr {$x - 0.2}] [expr {[lindex $sns_bus 0] + 0.1}] [expr {$x + 0.2}] [expr {[lindex $sns_bus 1] - 0.1}]
 }
+band m3 [expr {[x_of [lindex $sense_places 0]] - 0.5}] [expr {[x_of [lindex $sense_places end]] + 0.5}] $sns_bus
 
 # fast-start switch: G in the middle, BIAS on the outer stripes
 # The switch is lvt, so it is placed here rather than through switch_pair, which
@@ -368,11 +383,11 @@ rect m3 [expr {$link_x - 0.5}] [lindex $bias_bus 0] [expr {$link_x + 0.5}] [lind
 
 # SENSE LINE
 # The sources of Ms, Mr and the boost units reach S1 only at the centroid,
-# through a line below the row that carries none of M1's current. Each unit's
-# drop from its source bar is sized so that its source sits as far above the
-# tap as M1's mean source does, for its own current and the other mirror
-# currents that flow with it: Mr alone in operation, Ms with Mr during a
-# search, the boost units with Mr while waking.
+# through a fourth-metal line below the row that carries none of M1's current.
+# Each unit's third-metal drop to the line is sized so that its source sits as
+# far above S1 as M1's mean source does, with the mirror currents that flow
+# beside it: the four Ms units with Mr during a search, Mr alone in operation,
+# the boost units with Mr while waking.
 
 set m1_loads {}
 foreach place [places_of M1] {
@@ -381,37 +396,64 @@ foreach place [places_of M1] {
 set s1_width [expr {[lindex $source_bar 1] - [lindex $source_bar 0]}]
 set s1_top_width [expr {4.0 + 2 * 0.12}]   ;# fifth metal around the via4 from -1.9 to 2.1
 set s1_resistance [routes::tapped [routes::stack [list m4 $s1_width m5 $s1_top_width]] $middle $m1_loads]
-set target [expr {10 * $s1_resistance}]
+set unit_current 0.2e-3
+set target [expr {10 * $unit_current * $s1_resistance}]   ;# M1's mean source rise at 2 mA
 
-set tap_x [expr {$middle + 2.6}]
-set tap_width 3.6
+set tap_x $middle
+set tap_width 12.0
 set drop_length [expr {[lindex $source_strap 0] - [lindex $sense_bus 1]}]
 set sense_height [expr {[lindex $sense_bus 1] - [lindex $sense_bus 0]}]
-set sense_line [routes::stack [list m3 $sense_height m4 $sense_height]]
+set sense_line [routes::stack [list m4 $sense_height]]
 set tap_resistance [expr {[routes::piece m5 [expr {[lindex $source_bar 0] - [lindex $sense_bus 1]}] $tap_width]
-    + [routes::cut via4 $tap_width $sense_height]}]
+    + [routes::cut via4 [expr {$tap_width - 0.1}] [expr {$sense_height - 0.1}]]}]
 
+proc drop_x {place} {
+    return [expr {[x_of $place] - 2.0}]
+}
+
+# the units that conduct together, each unit at 0.2 mA
+set cases [dict create search [concat [places_of Ms] [places_of Mr]] operation [places_of Mr] \
+    wake [concat [places_of Mr] [places_of B]]]
+set case_of [dict create Ms search Mr operation B wake]
+set rises [dict create]
+dict for {case members} $cases {
+    set loads {}
+    foreach place $members {
+        lappend loads [drop_x $place] $unit_current
+    }
+    set common [expr {$tap_resistance * $unit_current * [llength $members]}]
+    foreach place $members rise [routes::rises $sense_line $tap_x $loads] {
+        dict set rises $case $place [expr {$common + $rise}]
+    }
+}
+
+# A unit whose drop cannot be made long enough (a boost unit far out) takes the
+# widest drop, because only the trimmed ratio needs the match.
 set routes [dict create]
 foreach place $mirror_places {
     set kind [lindex $places $place]
-    set x [x_of $place]
-    set sharing [dict get {Ms 2 Mr 1 B 4} $kind]
-    set bus [expr {$sense_line * abs($x - 2.0 - $tap_x)}]
-    set left [expr {$target - $sharing * $tap_resistance - $bus}]
-    set width [expr {$left > 0 ? round([routes::piece m3 $drop_length 1.0] / $left * 100) / 100.0 : 3.0}]
-    set width [expr {min(max($width, 0.5), 3.0)}]
-    set drawn [expr {[routes::piece m3 $drop_length $width] + $bus + $sharing * $tap_resistance}]
-    if {$kind eq "Ms" && abs($drawn / $target - 1) > 0.05} {
-        error "Ms's sense route is [format %.3f $drawn] ohm against [format %.3f $target] ohm"
+    set shared [dict get $rises [dict get $case_of $kind] $place]
+    set left [expr {($target - $shared) / $unit_current}]
+
+    # the via3 cuts at the foot take part of it, and their count follows the width
+    set width 3.0
+    for {set step 0} {$step < 6 && $left > 0} {incr step} {
+        set cuts [routes::cut via3 [expr {$width - 0.1}] [expr {$sense_height - 0.2}]]
+        set width [expr {$left > $cuts ? min(max(round([routes::piece m3 $drop_length 1.0] / ($left - $cuts) * 100) / 100.0, 0.5), 3.0) : 3.0}]
     }
-    dict set routes "$kind $place" [list $width $drawn $sharing]
-    rect m3 [expr {$x - 2.0 - $width / 2}] [lindex $sense_bus 0] [expr {$x - 2.0 + $width / 2}] [lindex $source_strap 0]
+    set drop [expr {[routes::piece m3 $drop_length $width] + [routes::cut via3 [expr {$width - 0.1}] [expr {$sense_height - 0.2}]]}]
+    set rise [expr {$shared + $unit_current * $drop}]
+    if {$kind ne "B" && abs($rise / $target - 1) > 0.05} {
+        error "the source of $kind at place $place rises [format %.1f [expr {$rise * 1e6}]] uV against [format %.1f [expr {$target * 1e6}]] uV"
+    }
+    dict set routes "$kind $place" [list $width $rise]
+    set x [drop_x $place]
+    rect m3 [expr {$x - $width / 2}] [lindex $sense_bus 0] [expr {$x + $width / 2}] [lindex $source_strap 0]
+    via3 [expr {$x - $width / 2 + 0.05}] [expr {[lindex $sense_bus 0] + 0.1}] [expr {$x + $width / 2 - 0.05}] [expr {[lindex $sense_bus 1] - 0.1}]
 }
-set line_left [expr {min([x_of [lindex $mirror_places 0]] - 3.5, $tap_x - $tap_width / 2 - 0.2)}]
-set line_right [expr {max([x_of [lindex $mirror_places end]] - 0.5, $tap_x + $tap_width / 2 + 0.2)}]
-band m3 $line_left $line_right $sense_bus
+set line_left [expr {min([drop_x [lindex $mirror_places 0]] - 1.7, $tap_x - $tap_width / 2 - 0.2)}]
+set line_right [expr {max([drop_x [lindex $mirror_places end]] + 1.7, $tap_x + $tap_width / 2 + 0.2)}]
 band m4 $line_left $line_right $sense_bus
-via3 [expr {$line_left + 0.1}] [expr {[lindex $sense_bus 0] + 0.1}] [expr {$line_right - 0.1}] [expr {[lindex $sense_bus 1] - 0.1}]
 
 # tap: fifth metal from S1 down over the G and BIAS buses to the line
 rect m5 [expr {$tap_x - $tap_width / 2}] [lindex $sense_bus 0] [expr {$tap_x + $tap_width / 2}] 0.6
@@ -422,7 +464,7 @@ via4 [expr {$tap_x - $tap_width / 2 + 0.05}] [expr {[lindex $sense_bus 0] + 0.05
 # over the gate and BIAS buses, to the resistor's upper head; the lower head
 # feeds Csn's top plate on met4, and Csn's bottom plate joins the VSS bus.
 
-set snubber_x 116.0
+set snubber_x [expr {[x_of $end] - 12.0}]
 set snubber_y -12.0
 device Rsn sky130_fd_pr__res_high_po_5p73 $snubber_x $snubber_y {l 0.51 guard 0}
 set snubber_side 22.0
@@ -484,7 +526,7 @@ pin S1 3 m5 $middle 2.16
 pin OUT 4 m3 $middle [expr {([lindex $out_bus 0] + [lindex $out_bus 1]) / 2}]
 pin VCAS 5 m1 [expr {$first - 1.8}] [expr {$row_cascode + 2.775}]
 pin BIAS 6 m3 $link_x 0
-pin SNS 7 m2 $middle [expr {$sense_top - 0.3}]
+pin SNS 7 m3 $middle [expr {([lindex $sns_bus 0] + [lindex $sns_bus 1]) / 2}]
 pin FS 8 m1 [expr {$switch_x - 1.05}] 0
 pin BOOST 9 m1 [expr {[x_of [lindex $boost_places 0]] + 2.0}] [expr {$row_switch + 2.775}]
 
@@ -543,11 +585,32 @@ foreach kind $places {
     }
     incr index
 }
+set sense_sum 0.0
+foreach place [places_of Ms] {
+    set sense_sum [expr {$sense_sum + [x_of $place]}]
+}
+puts [format "offset Ms  centroid: %+7.2f um" [expr {$sense_sum / [llength [places_of Ms]] - $centroid}]]
 puts [format "route S1: %.4f ohm effective for 2 mA, tapped at the centroid" $s1_resistance]
 puts [format "route tap: %.4f ohm from S1 to the sense line, shared by the mirror's currents" $tap_resistance]
 dict for {name values} $routes {
-    lassign $values width drawn sharing
-    puts [format "route %s: %.4f ohm (%.2f x S1) with the tap at %d times its current, drop %.2f um wide" $name $drawn [expr {$drawn / $s1_resistance}] $sharing $width]
+    lassign $values width rise
+    set case [dict get $case_of [lindex $name 0]]
+    puts [format "route %s: %.4f ohm (%.2f x S1) for 0.2 mA in %s, drop %.2f um wide" $name [expr {$rise / $unit_current}] \
+        [expr {$rise / $unit_current / $s1_resistance}] $case $width]
+}
+
+# Ms against M1 in a search, and how far Mr's source moves when Ms turns on
+set sense_rise 0.0
+foreach place [places_of Ms] {
+    set sense_rise [expr {$sense_rise + [lindex [dict get $routes "Ms $place"] 1]}]
+}
+set sense_current [expr {$unit_current * [llength [places_of Ms]]}]
+set sense_ohm [expr {$sense_rise / [llength [places_of Ms]] / $sense_current}]
+puts [format "route Ms for %.1f mA: %.4f ohm effective, %.3f x S1 against %.3f for M1:Ms = 10:%d" [expr {$sense_current * 1e3}] \
+    $sense_ohm [expr {$sense_ohm / $s1_resistance}] [expr {10.0 / [llength [places_of Ms]]}] [llength [places_of Ms]]]
+foreach place [places_of Mr] {
+    set shift [expr {[dict get $rises search $place] - [dict get $rises operation $place]}]
+    puts [format "route Mr %d: its source is %.1f uV higher in a search than in operation" $place [expr {$shift * 1e6}]]
 }
 puts [format "gate M1: %.3f ohm (poly %.3f, contacts %.3f, straps and bus %.3f)" $gate_resistance $poly_share $contact_share \
     [expr {$gate_resistance - $poly_share - $contact_share}]]

@@ -43,11 +43,10 @@ proc routes::stack {layers} {
     return [expr {1.0 / $conductance}]
 }
 
-# A bus of r ohm per um fed at x = tap, with loads {x current ...} along it.
-# The result is the current-weighted mean rise of the loads over the tap,
-# divided by the whole current: the one resistance that lifts their mean source
-# by the same amount.
-proc routes::tapped {resistance tap loads} {
+# Rise over the tap of each load on a bus of r ohm per um fed at x = tap, with
+# loads {x current ...} along it, in the order given. Each piece of the bus
+# carries the current of every load at or beyond it.
+proc routes::rises {resistance tap loads} {
     routes::positive $resistance "the bus resistance per um"
     if {![string is double -strict $tap]} {
         routes::fail "the tap must be a number, not '$tap'"
@@ -55,17 +54,13 @@ proc routes::tapped {resistance tap loads} {
     if {![llength $loads] || [llength $loads] % 2} {
         routes::fail "loads are pairs of place and current, not '$loads'"
     }
-    set total 0.0
     foreach {x current} $loads {
         if {![string is double -strict $x]} {
             routes::fail "a load's place must be a number, not '$x'"
         }
-        set total [expr {$total + [routes::positive $current "a load's current"]}]
+        routes::positive $current "a load's current"
     }
-
-    # Each load rises by the bus from the tap to it, times the current that
-    # passes each piece on the way: all loads at or beyond that piece.
-    set weighted 0.0
+    set result {}
     foreach {x current} $loads {
         set rise 0.0
         foreach {other drawn} $loads {
@@ -73,6 +68,20 @@ proc routes::tapped {resistance tap loads} {
             set shared [expr {min(abs($x - $tap), abs($other - $tap))}]
             set rise [expr {$rise + $resistance * $shared * $drawn}]
         }
+        lappend result $rise
+    }
+    return $result
+}
+
+# The same bus as one resistance: the current-weighted mean rise of the loads
+# over the tap, divided by the whole current, which lifts their mean source by
+# the same amount.
+proc routes::tapped {resistance tap loads} {
+    set rises [routes::rises $resistance $tap $loads]
+    set total 0.0
+    set weighted 0.0
+    foreach {x current} $loads rise $rises {
+        set total [expr {$total + $current}]
         set weighted [expr {$weighted + $current * $rise}]
     }
     return [expr {$weighted / $total / $total}]

@@ -4,7 +4,7 @@
 * M1's gate resistance from its poly squares, contacts and straps, as
 * layout/lna_core.tcl prints it. Extraction gives capacitance only, so it is put
 * in here, and make layout fails where the two differ.
-.param m1_gate_ohm = 2.039
+.param m1_gate_ohm = 1.911
 
 * DC resistance of Ls. A spiral's lies between half and all of its 900 MHz loss
 * (2.09 ohm), and the coil_dc bench sets it to both ends.

@@ -35,6 +35,15 @@ test routes-6 {a load on the tap adds current but no rise} -body {
     near [routes::tapped 1.0 0 {0 1 2 1}] 0.5
 } -result 1
 
+test routes-6b {each load's own rise, in the order given, either side of the tap} -body {
+    # 1 A at 1 um and 3 A at 2 um: the first um carries 4 A, the second 3 A
+    list [routes::rises 1.0 0 {1 1 2 3}] [routes::rises 1.0 0 {2 3 1 1}] [routes::rises 1.0 0 {-1 1 2 3}]
+} -result {{4.0 7.0} {7.0 4.0} {1.0 6.0}}
+
+test routes-6c {a garbled place or a missing current fails} -body {
+    list [catch {routes::rises 1.0 0 {one 1}}] [catch {routes::rises 1.0 0 {1}}] [catch {routes::rises 0 0 {1 1}}]
+} -result {1 1 1}
+
 test routes-7 {an unknown layer fails} -body {
     routes::piece li 1 1
 } -returnCodes error -result {no sheet resistance for layer 'li'}
