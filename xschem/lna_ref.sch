@@ -11,7 +11,7 @@ C {iopin.sym} -400 -260 0 0 {name=p4 lab=IU}
 C {iopin.sym} -400 -230 0 0 {name=p5 lab=ICAS}
 C {opin.sym} -400 -200 0 0 {name=p6 lab=READY}
 T {CORE} 0 -420 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -300 0 0 {name=MPA L=4 W=8 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -300 0 0 {name=MPA L=8 W=16 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -19,8 +19,8 @@ C {lab_pin.sym} 20 -270 0 1 {name=l1 lab=VA}
 C {lab_pin.sym} -20 -300 0 0 {name=l2 lab=VG}
 C {lab_pin.sym} 20 -330 0 1 {name=l3 lab=VDD}
 C {lab_pin.sym} 20 -300 0 1 {name=l4 lab=VDD}
-T {lvt, 32 um2 at W/L 2: 1 % branch sigma, and VG stays 0.39 V above TAIL at ss and -40 C} 60 -320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -180 0 0 {name=MPB L=4 W=8 nf=1 mult=1
+T {lvt, 128 um2 at W/L 2: 0.5 % branch sigma, the largest share of the code spread; VG stays 0.39 V above TAIL at ss and -40 C} 60 -320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -180 0 0 {name=MPB L=8 W=16 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -29,7 +29,7 @@ C {lab_pin.sym} -20 -180 0 0 {name=l6 lab=VG}
 C {lab_pin.sym} 20 -210 0 1 {name=l7 lab=VDD}
 C {lab_pin.sym} 20 -180 0 1 {name=l8 lab=VDD}
 T {8 uA a branch, as MPA} 60 -200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -60 0 0 {name=MPO L=4 W=8 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -60 0 0 {name=MPO L=8 W=16 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -47,10 +47,7 @@ C {lab_pin.sym} -20 60 0 0 {name=l14 lab=EN}
 C {lab_pin.sym} 20 30 0 1 {name=l15 lab=VDD}
 C {lab_pin.sym} 20 60 0 1 {name=l16 lab=VDD}
 T {gate line to VDD at EN low} 60 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 180 0 0 {name=CVG model=cap_mim_m3_1 W=10 L=50 MF=1 spiceprefix=X}
-C {lab_pin.sym} 0 150 0 1 {name=l17 lab=VG}
-C {lab_pin.sym} 0 210 0 1 {name=l18 lab=VDD}
-T {1.0 pF on the dominant node with the mirror gates, against the pole that the 24 emitters of QB put on VB} 40 160 0 0 0.2 0.2 {}
+T {no capacitor on VG: the gates of MPA, MPB and MPO set the dominant pole against the one that QB puts on VB} 40 160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pnp_05v5.sym} 0 320 0 0 {name=QA model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
 C {lab_pin.sym} 20 290 0 1 {name=l19 lab=VA}
 C {lab_pin.sym} -20 320 0 0 {name=l20 lab=VSS}
@@ -61,21 +58,21 @@ C {lab_pin.sym} 20 410 0 1 {name=l22 lab=E2}
 C {lab_pin.sym} -20 440 0 0 {name=l23 lab=VSS}
 C {lab_pin.sym} 20 470 0 1 {name=l24 lab=VSS}
 T {24 units, so 82 mV of delta-Vbe at 27 C: a millivolt of amplifier offset moves the current by 1.1 % against 1.7 % with eight} 60 420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 560 0 0 {name=R1A W=1 L=568 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 560 0 0 {name=R1A W=1 L=598 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 530 0 1 {name=l25 lab=VA}
 C {lab_pin.sym} 0 590 0 1 {name=l26 lab=VSS}
 C {lab_pin.sym} -20 560 0 0 {name=l27 lab=VSS}
-T {Vbe / R1, 185 kohm} 40 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 680 0 0 {name=R1B W=1 L=556 model=res_high_po spiceprefix=X mult=1}
+T {Vbe / R1, 195 kohm} 40 540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 680 0 0 {name=R1B W=1 L=568 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 650 0 1 {name=l28 lab=VB}
 C {lab_pin.sym} 0 710 0 1 {name=l29 lab=VSS}
 C {lab_pin.sym} -20 680 0 0 {name=l30 lab=VSS}
-T {2 % short of R1A: with the diodes off VB sits below VA, so the loop always climbs} 40 660 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 800 0 0 {name=R0 W=1 L=62.4 model=res_high_po spiceprefix=X mult=1}
+T {5 % short of R1A: with the diodes off VB sits below VA, so the loop always climbs. At 2 % the MPA to MPB mismatch could cancel it at -40 C and hold the loop at half current with the start-up released} 40 660 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 800 0 0 {name=R0 W=1 L=62 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 770 0 1 {name=l31 lab=VB}
 C {lab_pin.sym} 0 830 0 1 {name=l32 lab=E2}
 C {lab_pin.sym} -20 800 0 0 {name=l33 lab=VSS}
-T {R1 / R0 is about 9, so the current is flat over temperature (within 0.1 % from -40 to 85 C at ss) and the trim code moves only with the resistor corner} 40 780 0 0 0.2 0.2 {}
+T {R1 / R0 is about 10, so the current is flat over temperature (within 0.1 % from -40 to 85 C at ss) and the trim code moves only with the resistor corner} 40 780 0 0 0.2 0.2 {}
 T {AMPLIFIER} 800 -420 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 -300 0 0 {name=MNA L=4 W=16 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -127,7 +124,7 @@ C {lab_pin.sym} 1600 -330 0 1 {name=l54 lab=TOP}
 C {lab_pin.sym} 1600 -270 0 1 {name=l55 lab=G}
 C {lab_pin.sym} 1580 -300 0 0 {name=l56 lab=VSS}
 T {drop of about 35 mV puts the lvt cascode gates just above the nfet_01v8 mirror gates} 1640 -320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 -180 0 0 {name=MNIC L=0.5 W=4 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 -180 0 0 {name=MNIC L=1 W=8 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -143,8 +140,8 @@ C {lab_pin.sym} 1620 -90 0 1 {name=l61 lab=M1}
 C {lab_pin.sym} 1580 -60 0 0 {name=l62 lab=G}
 C {lab_pin.sym} 1620 -30 0 1 {name=l63 lab=VSS}
 C {lab_pin.sym} 1620 -60 0 1 {name=l64 lab=VSS}
-T {nfet_01v8 mirror of 32 um2 units, 0.8 % sigma against 1.2 % in lvt; the lvt cascodes keep the headroom, as IU can sit at 0.3 V at ss, -40 C and 1.62 V} 1660 -80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 60 0 0 {name=MNUC L=0.5 W=4 nf=1 mult=8
+T {nfet_01v8 mirror of 32 um2 units, 0.8 % sigma against 1.2 % in lvt; the lvt cascodes keep the headroom, as IU can sit at 0.3 V at ss, -40 C and 1.62 V. MNU runs close to the edge of saturation, so the cascodes are 8 um2 to keep their Vgs mismatch out of IU} 1660 -80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 60 0 0 {name=MNUC L=1 W=8 nf=1 mult=8
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -161,7 +158,7 @@ C {lab_pin.sym} 1580 180 0 0 {name=l70 lab=G}
 C {lab_pin.sym} 1620 210 0 1 {name=l71 lab=VSS}
 C {lab_pin.sym} 1620 180 0 1 {name=l72 lab=VSS}
 T {eight units, 64 uA into the DAC diode} 1660 160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 300 0 0 {name=MNCC L=0.5 W=4 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 300 0 0 {name=MNCC L=1 W=8 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -242,7 +239,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2420 270 0 1 {name=l108 lab=Q}
-C {lab_pin.sym} 2380 300 0 0 {name=l109 lab=S}
+C {lab_pin.sym} 2380 300 0 0 {name=l109 lab=SB}
 C {lab_pin.sym} 2420 330 0 1 {name=l110 lab=Q2}
 C {lab_pin.sym} 2420 300 0 1 {name=l111 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 2400 420 0 0 {name=MSE L=0.15 W=1 nf=1 mult=1
@@ -262,7 +259,24 @@ C {lab_pin.sym} 2420 570 0 1 {name=l157 lab=TOP}
 C {lab_pin.sym} 2380 540 0 0 {name=l158 lab=VG}
 C {lab_pin.sym} 2420 510 0 1 {name=l159 lab=SW}
 C {lab_pin.sym} 2420 540 0 1 {name=l160 lab=VDD}
-T {three more copies of MPO during the start only, so the 3 pF of output mirror gates charge four times faster} 2460 520 0 0 0.2 0.2 {}
+T {three more at the W/L of MPO during the start only, so the 3 pF of output mirror gates charge four times faster} 2460 520 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 780 0 0 {name=MSBP L=0.15 W=0.84 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2420 810 0 1 {name=l161 lab=SB}
+C {lab_pin.sym} 2380 780 0 0 {name=l162 lab=R1}
+C {lab_pin.sym} 2420 750 0 1 {name=l163 lab=VDD}
+C {lab_pin.sym} 2420 780 0 1 {name=l164 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 900 0 0 {name=MSBN L=0.15 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2420 870 0 1 {name=l165 lab=SB}
+C {lab_pin.sym} 2380 900 0 0 {name=l166 lab=R1}
+C {lab_pin.sym} 2420 930 0 1 {name=l167 lab=VSS}
+C {lab_pin.sym} 2420 900 0 1 {name=l168 lab=VSS}
+T {MSA takes R1 inverted at full swing. Driven from S it sat half on with S near 0.9 V at ss and 85 C, and MPST then held VG high against the amplifier} 2460 860 0 0 0.2 0.2 {}
 T {L = 0.5 keeps the off current that reaches VG and TOP through SW after the start small at ff and 85 C} 2460 -80 0 0 0.2 0.2 {}
 T {READY} 3200 -420 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3200 -300 0 0 {name=MR1P L=0.15 W=0.84 nf=1 mult=1
