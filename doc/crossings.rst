@@ -591,3 +591,337 @@ little margin.
 The row stays in ``signoff/pending``. It needs lna_ref's devices at about
 four times their area. The DAC's unit area is the next step only if that
 leaves the ends short.
+
+lna_ref's own spread
+--------------------
+
+We enlarged lna_ref's matching devices where the dac_code stages showed the
+spread, and kept the loop and the start-up within their rows. The stages at tt
+give the split: IU carries 2.0 % sigma, of which the reference current (MPA)
+is 1.7 %, the copy MPO to MPA 1.0 % and the output mirror 0.9 %, against 1.7 %
+for the DAC with Mr. A regression of the reference current on the amplifier's
+offset over the 30 samples puts 0.7 % on the offset and 1.5 % on the MPA to
+MPB mismatch, so the amplifier pair and its load are not the large share.
+
+Run C8 is this circuit before the change and run C9 after it, both
+``tclsh scripts/crossings.tcl -j 3 -samples 30 mismatch report`` on
+2026-12-26, with lna_core extracted from its layout. In C8, two samples at
+ss_cold and one at ss_cold_rlow rested at about 45 % of the reference current
+with the start-up released (VA and VB at 0.65 V, diodes off), so those two
+rows are given without them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - C8 mean
+     - C8 sigma
+     - C8 mean -3 to +3 sigma
+     - C9 mean
+     - C9 sigma
+     - C9 mean -3 to +3 sigma
+   * - tt
+     - 13.78
+     - 1.71
+     - 8.66 to 18.89
+     - 13.51
+     - 1.58
+     - 8.76 to 18.26
+   * - ss_cold
+     - 22.88 (28 samples)
+     - 2.30
+     - 15.97 to 29.79
+     - 22.56
+     - 2.13
+     - 16.16 to 28.97
+   * - ss_hot
+     - 22.81
+     - 1.96
+     - 16.95 to 28.68
+     - 22.20
+     - 1.78
+     - 16.87 to 27.53
+   * - ff_hot
+     - 4.75
+     - 1.28
+     - 0.91 to 8.59
+     - 4.57
+     - 1.20
+     - 0.97 to 8.16
+   * - ss_cold_rlow
+     - 5.28 (29 samples)
+     - 1.61
+     - 0.43 to 10.12
+     - 4.87
+     - 1.46
+     - 0.50 to 9.25
+   * - ff_hot_lowvdd
+     - 5.53
+     - 1.30
+     - 1.64 to 9.42
+     - 5.12
+     - 1.21
+     - 1.49 to 8.75
+   * - ff_cold_rhigh
+     - 23.23
+     - 2.20
+     - 16.64 to 29.82
+     - 23.23
+     - 2.11
+     - 16.89 to 29.57
+   * - ff_hot_rhigh
+     - 22.32
+     - 1.80
+     - 16.91 to 27.73
+     - 22.18
+     - 1.73
+     - 16.99 to 27.37
+   * - ss_hot_rlow
+     - 5.20
+     - 1.38
+     - 1.06 to 9.34
+     - 4.63
+     - 1.24
+     - 0.92 to 8.33
+
+**Missed: C9 runs from 0.50 (ss_cold_rlow) to 29.57 (ff_cold_rhigh)**
+against 2 to 29, so code_range fails at ss_cold_rlow, ff_hot, ff_hot_lowvdd,
+ss_hot_rlow and ff_cold_rhigh. The start_released row holds (S at most
+0.036 V over 270 samples) and no sample rests in either false state.
+
+C9 draws different mismatch from C8, because the change removes CVG and adds
+two transistors, so its sigmas move by the draw as well as by the change. Run
+C10 keeps the device count of C8 and so draws the same mismatch: the same
+sizes with CVG kept at 0.1 pF, RC at 26 squares and MSA still driven from S
+(``signoff sim build/crossings/lna_crossings.toml dac_code --corner`` with all
+nine, ``--samples 30 -j 3``, 2026-12-26).
+
+.. list-table:: Code sigma over the same draws
+   :header-rows: 1
+
+   * - corner
+     - C8
+     - C10
+     - change
+     - C10 mean -3 to +3 sigma
+   * - tt
+     - 1.71
+     - 1.38
+     - -19 %
+     - 9.66 to 17.93
+   * - ss_cold
+     - 2.30
+     - 1.87
+     - -19 %
+     - 17.21 to 28.42
+   * - ss_hot
+     - 1.96
+     - 1.47
+     - -25 %
+     - 18.04 to 26.86
+   * - ff_hot
+     - 1.28
+     - 1.04
+     - -19 %
+     - 1.75 to 8.01
+   * - ss_cold_rlow
+     - 1.61
+     - 1.31
+     - -19 %
+     - 1.14 to 9.02
+   * - ff_hot_lowvdd
+     - 1.30
+     - 1.05
+     - -19 %
+     - 2.20 to 8.50
+   * - ff_cold_rhigh
+     - 2.20
+     - 1.90
+     - -14 %
+     - 17.90 to 29.29
+   * - ff_hot_rhigh
+     - 1.80
+     - 1.47
+     - -18 %
+     - 18.17 to 26.97
+   * - ss_hot_rlow
+     - 1.38
+     - 1.05
+     - -24 %
+     - 1.68 to 7.95
+
+The change cuts sigma by 14 to 25 % on the same draws, short of the 20 % at
+six of the nine. With 30 samples a sigma is known to about 13 %, which is why
+C9 and C10 differ as much as they do. The means have also moved apart since
+run C3, because the Kelvin tap in lna_core put the low corners at 4.6 to 5.3
+and the high ones at 22.2 to 23.6. In C10, ss_cold_rlow (mean 5.08) may spend
+3.08 codes on three sigma and spends 3.93, and ff_cold_rhigh (mean 23.60) may
+spend 5.40 and spends 5.69. The DAC with Mr is now the larger share at every
+corner (1.4 to 2.1 % against 1.1 to 1.6 % for IU in C10).
+
+What changed in lna_ref:
+
+- MPA, MPB and MPO at W 16, L 8 (four times the area, the same W/L), which
+  halves the copy and the MPA to MPB mismatch. CVG is gone, because the three
+  gates now carry more than its 1 pF.
+- The output mirror's cascodes MNIC, MNUC and MNCC at W 8, L 1. MNU runs near
+  the edge of saturation (MU 0.15 V against a Vdsat of 0.17 V at tt), so the
+  cascodes' Vgs mismatch reached IU. The mirror's share fell from 0.94 to
+  0.67 %.
+- R1B 5 % short of R1A in place of 2 %, with R1A at 598 and R0 at 62
+  squares, which keeps IU at 63.9 uA at tt and flat within 0.2 % from -40 to
+  85 C at ss. At 2 %, an MPA to MPB mismatch of about 2.3 % cancelled the
+  skew and let the loop rest at half current with the diodes off (the C8
+  samples above).
+- MSA is driven by R1 through a new inverter (MSBP, MSBN) in place of S. With
+  a stronger MSH (attempt 17 below) S rested near 0.9 V at ss_hot_rlow, MSA
+  was then half on, and MPST held VG high against the amplifier.
+
+Attempts on lna_ref
+~~~~~~~~~~~~~~~~~~~
+
+Each attempt is a copy of lna_ref with one change, run with ``signoff sim
+build/crossings/lna_crossings.toml dac_code --corner tt --samples 30 -j 3``
+and ``signoff sim signoff/lna.toml startup refloop --corner
+tt,ss_cold,ss_hot,ff_hot -j 3`` on 2026-12-26. Every copy keeps the device
+count except attempt 19, so the code sigma compares with the 1.71 of C8 at tt. Phase margin and
+start-up are the worst of the four corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - code sigma, tt
+     - phase margin, deg
+     - start-up to 5 %, ns
+   * - C8, as it was
+     - 1.71
+     - 54.6
+     - 212.2
+   * - 9. MPA, MPB, MPO at four times the area
+     - 1.51
+     - 64.3
+     - 303.5
+   * - 10. amplifier load MPL1, MPL2 at four times the area
+     - 1.66
+     - 36.1
+     - does not settle
+   * - 11. amplifier pair MNA, MNB at four times the area
+     - 1.71
+     - 22.2
+     - does not settle
+   * - 12. output mirror at four times the area
+     - 1.66
+     - 58.5
+     - does not settle at three corners
+   * - 13. the output mirror's cascodes at four times the area
+     - 1.57
+     - 55.5
+     - 226.1
+   * - 14. MPA, MPB, MPO at W/L 0.5 and the same area
+     - 1.69
+     - no crossing at ss_cold
+     - does not settle
+   * - 15. 9 with 13, CVG at 0.1 pF, RC at 26 squares
+     - 1.38
+     - 56.1
+     - 253.9
+   * - 16. 15 with the pair at 2.25 times the area
+     - 1.37
+     - 42.3
+     - does not settle
+   * - 17. 15 with MSH at W 16
+     - 1.38
+     - 56.1
+     - 268.0
+   * - 18. MPA family at W/L 1 and twice the area
+     - 1.35
+     - 36.7
+     - does not settle
+   * - 19. 20 kohm in the sources of MPA, MPB, MPO and the load
+     - 1.51
+     - 42.0
+     - 282.9, and the loop lost at ss_cold
+
+The load and the pair cost phase margin and gave little, because their
+offset is the smaller share. The output mirror's gate line G is slow already
+(3 pF against MNI's 75 uS), so more area there stretches IU's settling.
+Attempt 17 removed most of IU's overshoot at ss_hot (VG held at 0.77 V, the
+final level, against 0.66 V through the weaker MSH), but at all nine corners
+it left one sample at ss_cold and three at ss_hot_rlow in the start-up's
+second state. Attempt 19 adds devices and so draws new mismatch, and lost the
+loop at ss_cold in several samples.
+
+The row stays in ``signoff/pending``. Closing it needs the DAC with Mr below
+about 1.2 % sigma, or a narrower spread of the means over the resistor corner.
+
+Rows after the change
+~~~~~~~~~~~~~~~~~~~~~
+
+Run C11 is ``signoff sim signoff/lna.toml startup refloop --corner
+tt,ss_cold,ss_hot,ff_hot -j 3`` and ``signoff sim signoff/lna.toml wakeup
+drift`` at the same corners, and run C12 is ``tclsh scripts/crossings.tcl -j 3
+-benches startup,refloop,wakeup,powerdown benches``, both on 2026-12-26 at the
+circuit of C9. Every row holds. Before the change the same benches gave 54.6
+deg, 212.2 ns (startup), 214.4 ns (wake) and 1.28 % (wake_current) at the
+locked corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - phase margin, deg
+     - start-up to 5 %, ns
+     - wake, ns
+     - core current error from 300 ns, %
+   * - tt
+     - 62.0
+     - 182.2
+     - 162.2
+     - 1.21
+   * - ss_cold
+     - 54.3
+     - 183.7
+     - 218.9
+     - 1.31
+   * - ss_hot
+     - 65.0
+     - 243.7
+     - 218.9
+     - 4.38
+   * - ff_hot
+     - 68.2
+     - 191.7
+     - 124.4
+     - 2.65
+   * - ss_cold_rlow
+     - 58.5
+     - 168.5
+     - 161.1
+     - 0.89
+   * - ff_hot_lowvdd
+     - 68.2
+     - 218.2
+     - 146.7
+     - 3.78
+   * - ff_cold_rhigh
+     - 55.7
+     - 214.8
+     - 162.2
+     - 0.81
+   * - ff_hot_rhigh
+     - 64.7
+     - 203.7
+     - 172.2
+     - 1.10
+   * - ss_hot_rlow
+     - 69.0
+     - 233.1
+     - 153.3
+     - 3.42
+
+IU now settles later (243.7 against 212.2 ns at ss_hot), and the one-shot's
+timers were left as they were, so the core current at 300 ns is up to 4.38 %
+off at ss_hot against the row's 5 %, and 6.5 % off at the end of the pulse at
+ff_hot. The drift row gives 1.968 to 2.024 mA, the power at tt is 4.205 mW and
+the power-down current at ff_hot 0.137 uA.
