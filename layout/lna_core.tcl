@@ -125,6 +125,8 @@ set end [expr {[llength $places] - 1}]
 set gate_pin [expr {$middle - 4.0}]
 set mirror_places [lsort -integer [concat [places_of Ms] [places_of Mr] [places_of B]]]
 
+set cex_side 8.0
+
 # one unit: fingers of 5 um at L = 0.35 um
 set unit_w 5.0
 set unit_l 0.35
@@ -145,16 +147,16 @@ set gate_top {2.66 2.89}
 set bar_width 0.14
 set tap_strip {-3.95 -3.78}
 set bias_bus {-8.6 -8.0}
-set sense_bus {-17.2 -9.2}
+set sense_bus {-15.7 -9.2}
 set out_bus [list [expr {$row_cascode + 3.3}] [expr {$row_cascode + 4.5}]]
 set out_via [list [expr {$row_cascode + 3.4}] [expr {$row_cascode + 4.4}]]
 set cascode_bar [list [expr {$row_cascode + 5.0}] [expr {$row_cascode + 5.5}]]
 set bias_top [list [expr {$row_switch + 3.2}] [expr {$row_switch + 4.0}]]
 set bias_top_via [list [expr {$row_switch + 3.3}] [expr {$row_switch + 3.9}]]
 set sns_bus [list [expr {$row_switch + 5.0}] [expr {$row_switch + 5.8}]]
-set vss_bus {-37.0 -34.0}
+set vss_bus {-31.0 -28.0}
 set vss_top [lindex $vss_bus 1]
-set ring [list -6.5 -38.6 [expr {[x_of $end] + 19.5}] 22.8]
+set ring [list -6.5 -32.6 [expr {[x_of $end] + 19.5}] 22.8]
 set switch_x [expr {[x_of $end] + 9.0}]
 set link_x [expr {[x_of $end] + 12.0}]
 
@@ -382,12 +384,13 @@ via2 [expr {$link_x - 0.4}] [expr {[lindex $bias_bus 0] + 0.05}] [expr {$link_x 
 rect m3 [expr {$link_x - 0.5}] [lindex $bias_bus 0] [expr {$link_x + 0.5}] [lindex $bias_top 1]
 
 # SENSE LINE
-# The sources of Ms, Mr and the boost units reach S1 only at the centroid,
-# through a fourth-metal line below the row that carries none of M1's current.
-# Each unit's third-metal drop to the line is sized so that its source sits as
-# far above S1 as M1's mean source does, with the mirror currents that flow
-# beside it: the four Ms units with Mr during a search, Mr alone in operation,
-# the boost units with Mr while waking.
+# The sources of Ms and Mr reach S1 only at the centroid, through a
+# fourth-metal line below the row that carries none of M1's current. Each
+# unit's third-metal drop to the line is sized so that its source sits as far
+# above S1 as M1's mean source does, with the mirror currents that flow beside
+# it: the four Ms units with Mr during a search, Mr alone in operation. The
+# boost units conduct only while waking, so their drops run on to the VSS bus
+# and keep their capacitance off S1.
 
 set m1_loads {}
 foreach place [places_of M1] {
@@ -412,9 +415,9 @@ proc drop_x {place} {
 }
 
 # the units that conduct together, each unit at 0.2 mA
-set cases [dict create search [concat [places_of Ms] [places_of Mr]] operation [places_of Mr] \
-    wake [concat [places_of Mr] [places_of B]]]
-set case_of [dict create Ms search Mr operation B wake]
+set cases [dict create search [concat [places_of Ms] [places_of Mr]] operation [places_of Mr]]
+set case_of [dict create Ms search Mr operation]
+set sensed_places [lsort -integer [concat [places_of Ms] [places_of Mr]]]
 set rises [dict create]
 dict for {case members} $cases {
     set loads {}
@@ -427,10 +430,8 @@ dict for {case members} $cases {
     }
 }
 
-# A unit whose drop cannot be made long enough (a boost unit far out) takes the
-# widest drop, because only the trimmed ratio needs the match.
 set routes [dict create]
-foreach place $mirror_places {
+foreach place $sensed_places {
     set kind [lindex $places $place]
     set shared [dict get $rises [dict get $case_of $kind] $place]
     set left [expr {($target - $shared) / $unit_current}]
@@ -443,7 +444,7 @@ foreach place $mirror_places {
     }
     set drop [expr {[routes::piece m3 $drop_length $width] + [routes::cut via3 [expr {$width - 0.1}] [expr {$sense_height - 0.2}]]}]
     set rise [expr {$shared + $unit_current * $drop}]
-    if {$kind ne "B" && abs($rise / $target - 1) > 0.05} {
+    if {abs($rise / $target - 1) > 0.05} {
         error "the source of $kind at place $place rises [format %.1f [expr {$rise * 1e6}]] uV against [format %.1f [expr {$target * 1e6}]] uV"
     }
     dict set routes "$kind $place" [list $width $rise]
@@ -451,13 +452,34 @@ foreach place $mirror_places {
     rect m3 [expr {$x - $width / 2}] [lindex $sense_bus 0] [expr {$x + $width / 2}] [lindex $source_strap 0]
     via3 [expr {$x - $width / 2 + 0.05}] [expr {[lindex $sense_bus 0] + 0.1}] [expr {$x + $width / 2 - 0.05}] [expr {[lindex $sense_bus 1] - 0.1}]
 }
-set line_left [expr {min([drop_x [lindex $mirror_places 0]] - 1.7, $tap_x - $tap_width / 2 - 0.2)}]
-set line_right [expr {max([drop_x [lindex $mirror_places end]] + 1.7, $tap_x + $tap_width / 2 + 0.2)}]
+set line_left [expr {min([drop_x [lindex $sensed_places 0]] - 1.7, $tap_x - $tap_width / 2 - 0.2)}]
+set line_right [expr {max([drop_x [lindex $sensed_places end]] + 1.7, $tap_x + $tap_width / 2 + 0.2)}]
 band m4 $line_left $line_right $sense_bus
+
+foreach place [places_of B] {
+    set x [drop_x $place]
+    rect m3 [expr {$x - 0.5}] [expr {$vss_top - 0.5}] [expr {$x + 0.5}] [lindex $source_strap 0]
+}
 
 # tap: fifth metal from S1 down over the G and BIAS buses to the line
 rect m5 [expr {$tap_x - $tap_width / 2}] [lindex $sense_bus 0] [expr {$tap_x + $tap_width / 2}] 0.6
 via4 [expr {$tap_x - $tap_width / 2 + 0.05}] [expr {[lindex $sense_bus 0] + 0.05}] [expr {$tap_x + $tap_width / 2 - 0.05}] [expr {[lindex $sense_bus 1] - 0.05}]
+
+# GATE-SOURCE CAPACITOR
+# Cex sits under the sense line, right of the tap. Its top plate joins the
+# line, which is S1, on fourth metal, and its bottom plate reaches the G bus
+# on a third-metal column between two Ms drops, under the line.
+
+set right_drops [lmap place $sensed_places {expr {[drop_x $place] > $tap_x ? [drop_x $place] : [continue]}}]
+set gate_column [expr {([lindex $right_drops 0] + [lindex $right_drops 1]) / 2.0}]
+set cex_x [expr {max([drop_x [lindex [places_of B] 1]] + 0.9 + $cex_side / 2 + 0.93, $gate_column)}]
+set cex_top [expr {[lindex $sense_bus 0] - 1.5}]   ;# bottom plate's upper edge, 1.34 um from the drops
+set cex_y [expr {$cex_top - 0.2 - $cex_side / 2}]
+device Cex sky130_fd_pr__cap_mim_m3_1 $cex_x $cex_y [list w $cex_side l $cex_side]
+rect m4 [expr {$cex_x - $cex_side / 2 - 0.535}] [expr {$cex_y + $cex_side / 2 - 0.6}] \
+    [expr {$cex_x + $cex_side / 2 - 0.925}] [expr {[lindex $sense_bus 0] + 0.3}]
+rect m3 [expr {$gate_column - 0.4}] [expr {$cex_top - 0.6}] [expr {$gate_column + 0.4}] [lindex $gate_bus 1]
+via3 [expr {$gate_column - 0.3}] [expr {[lindex $gate_bus 0] + 0.1}] [expr {$gate_column + 0.3}] [expr {[lindex $gate_bus 1] - 0.1}]
 
 # SNUBBER
 # Rsn and Csn from S1 to VSS, past the last boost unit. S1 comes down on met5,
@@ -467,9 +489,9 @@ via4 [expr {$tap_x - $tap_width / 2 + 0.05}] [expr {[lindex $sense_bus 0] + 0.05
 set snubber_x [expr {[x_of $end] - 12.0}]
 set snubber_y -12.0
 device Rsn sky130_fd_pr__res_high_po_5p73 $snubber_x $snubber_y {l 0.51 guard 0}
-set snubber_side 22.0
+set snubber_side 10.0
 set snubber_cap_x [expr {$snubber_x + 5.0 + $snubber_side / 2 + 0.93}]
-set snubber_cap_y -21.5
+set snubber_cap_y [expr {$snubber_y - 1.5}]
 device Csn sky130_fd_pr__cap_mim_m3_1 $snubber_cap_x $snubber_cap_y [list w $snubber_side l $snubber_side]
 
 rect m5 [expr {$snubber_x - 1.12}] [expr {$snubber_y + 1.5}] [expr {$snubber_x + 1.12}] 0.0

@@ -39,21 +39,25 @@ T {2.0 mA at gm/ID near 13, Cgs about 0.9 pF;
 L = 0.35 um, not 0.5 um, keeps fT high enough
 for the noise figure at ss and 85 C, and the
 gate area (190 um2) still gives 1.1 % mirror sigma} 160 -40 0 0 0.2 0.2 {}
-T {no capacitor across g-s: with the pad on RFIN
-and the wiring on G, Lg, Ls and the tank reach
-the same S11 for less noise} 160 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 100 200 0 0 {name=Cex model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X}
+C {lab_pin.sym} 100 170 0 1 {name=l9 lab=S1}
+C {lab_pin.sym} 100 230 0 1 {name=l10 lab=G}
+T {0.13 pF beside Cgs, bottom plate on G: it sets the
+input Q for S11 over the band; the kit's models have
+no induced gate noise, so every 0.1 pF costs about
+0.3 dB of NF at ss, 85 C, 1000 MHz, and above 0.15 pF
+the NF row fails} 130 180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 400 200 0 0 {name=Rsn W=5.73 L=0.51 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 400 170 0 1 {name=l82 lab=S1}
 C {lab_pin.sym} 400 230 0 1 {name=l83 lab=SN}
 C {lab_pin.sym} 380 200 0 0 {name=l84 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 320 0 0 {name=Csn model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 320 0 0 {name=Csn model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 C {lab_pin.sym} 400 290 0 1 {name=l85 lab=SN}
 C {lab_pin.sym} 400 350 0 1 {name=l86 lab=VSS}
 T {snubber: above the resonance of Ls with what
 loads S1 the source looks capacitive and Re(Zin)
-goes below 0 on the extracted core; the boost units'
-gates on S1 bring that down to 3 GHz at -40 C,
-and 96 ohm with 1.0 pF damp it} 430 230 0 0 0.2 0.2 {}
+goes below 0 on the extracted core; 96 ohm with
+0.2 pF damp it, and more C only adds noise} 430 230 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 -200 0 0 {name=Mrc L=0.15 W=30 nf=6 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -97,7 +101,7 @@ nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 -30 0 1 {name=l30 lab=NB1}
 C {lab_pin.sym} 1480 0 0 0 {name=l31 lab=BIAS}
 C {lab_pin.sym} 1520 0 0 1 {name=l32 lab=VSS}
-C {lab_pin.sym} 1520 30 0 1 {name=l33 lab=S1}
+C {lab_pin.sym} 1520 30 0 1 {name=l33 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1700 -300 0 0 {name=Mb2 L=0.15 W=10 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -121,7 +125,7 @@ nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1720 -30 0 1 {name=l45 lab=NB2}
 C {lab_pin.sym} 1680 0 0 0 {name=l46 lab=BIAS}
 C {lab_pin.sym} 1720 0 0 1 {name=l47 lab=VSS}
-C {lab_pin.sym} 1720 30 0 1 {name=l48 lab=S1}
+C {lab_pin.sym} 1720 30 0 1 {name=l48 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1900 -300 0 0 {name=Mb3 L=0.15 W=10 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -145,10 +149,12 @@ nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1920 -30 0 1 {name=l60 lab=NB3}
 C {lab_pin.sym} 1880 0 0 0 {name=l61 lab=BIAS}
 C {lab_pin.sym} 1920 0 0 1 {name=l62 lab=VSS}
-C {lab_pin.sym} 1920 30 0 1 {name=l63 lab=S1}
+C {lab_pin.sym} 1920 30 0 1 {name=l63 lab=VSS}
 T {three more Mr units while BOOST is high, so the
-x4 DAC current leaves BIAS at the final Vgs;
-the 10 um switches drop about 20 mV at 200 uA} 1500 200 0 0 0.2 0.2 {}
+x4 DAC current leaves BIAS near the final Vgs;
+the 10 um switches drop about 20 mV at 200 uA;
+sources on VSS, because they conduct only while
+waking and their capacitance on S1 lowered Re(Zin)} 1500 200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2300 -200 0 0 {name=Msc L=0.15 W=30 nf=6 mult=4
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

@@ -18,15 +18,15 @@ C {lab_pin.sym} 100 -20 0 1 {name=l6 lab=LOSS}
 C {res.sym} 0 50 0 0 {name=Rloss value=\{ls_dc_ohm\} m=1}
 C {lab_pin.sym} 0 20 0 1 {name=l7 lab=LOSS}
 C {lab_pin.sym} 0 80 0 1 {name=l8 lab=B}
-T {on-chip coil model: 3.7 nH at Q = 10 (900 MHz); Rloss is
+T {on-chip coil model: 3.8 nH at Q = 10 (900 MHz); Rloss is
 its DC resistance and carries the whole DC current} 140 30 0 0 0.2 0.2 {}
-T {3.7 nH sets Re(Zin) = gm Ls / Ct to the source as
+T {3.8 nH sets Re(Zin) = gm Ls / Ct to the source as
 the gate coil and the pad on RFIN transform it} 140 -190 0 0 0.2 0.2 {}
 T {Lf and Rf add the rest of the 900 MHz loss above about
 100 MHz and hold Q at 10 for any DC resistance up to
 the 900 MHz loss; Lf is a quarter of the coil} 140 -80 0 0 0.2 0.2 {}
 C {code_shown.sym} 400 -180 0 0 {name=coil only_toplevel=false value="
-.param lcoil = 3.7n
+.param lcoil = 3.8n
 .param w0 = 5.6548668e9
 .param lf = \{lcoil / 4\}
 .param xf = \{w0 * lf\}

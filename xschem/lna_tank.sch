@@ -13,10 +13,10 @@ C {res.sym} 0 50 0 0 {name=Rloss value=28.3 m=1}
 C {lab_pin.sym} 0 20 0 1 {name=l3 lab=LOSS}
 C {lab_pin.sym} 0 80 0 1 {name=l4 lab=OUT}
 T {coil model, Q = 10 at 900 MHz; 57 mV DC drop} 40 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 0 0 0 {name=Cadd model=cap_mim_m3_1 W=11.75 L=11.75 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 0 0 0 {name=Cadd model=cap_mim_m3_1 W=11.4 L=11.4 MF=1 spiceprefix=X}
 C {lab_pin.sym} 300 -30 0 1 {name=l5 lab=OUT}
 C {lab_pin.sym} 300 30 0 1 {name=l6 lab=VDD}
-T {0.29 pF with M2's drain and the 50 fF mixer
+T {0.28 pF with M2's drain and the 50 fF mixer
 centres the tank, so 800 and 1000 MHz lie within
 2 dB; it also moves S11 through M1's Cgd} 340 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 700 0 0 0 {name=Rdeq W=1.41 L=4 model=res_high_po spiceprefix=X mult=1}
