@@ -6,8 +6,8 @@
 * pad with its ESD protection, which the match is designed for. A bench that
 * drives RFIN with no coil still takes the pad.
 .subckt rf_feed A RFIN
-l1 A loss 20n
-r1 loss RFIN 3.770
+l1 A loss 19.8n
+r1 loss RFIN 3.732
 xpad RFIN rf_pad
 .ends rf_feed
 

@@ -125,7 +125,7 @@ set end [expr {[llength $places] - 1}]
 set gate_pin [expr {$middle - 4.0}]
 set mirror_places [lsort -integer [concat [places_of Ms] [places_of Mr] [places_of B]]]
 
-set cex_side 8.0
+set cex_side 8.0   ;# Cex, 0.13 pF
 
 # one unit: fingers of 5 um at L = 0.35 um
 set unit_w 5.0
@@ -350,13 +350,12 @@ foreach place [places_of Mr] {
     rect m2 [expr {$x - 0.3}] [lindex $cascode_bar 0] [expr {$x + 0.3}] [lindex $bias_top 1]
     via2 [expr {$x - 0.2}] [lindex $bias_top_via 0] [expr {$x + 0.2}] [lindex $bias_top_via 1]
 }
-set sense_places [places_of Ms]
-foreach place $sense_places {
+foreach place [places_of Ms] {
     set x [x_of $place]
     rect m2 [expr {$x - 0.3}] [lindex $cascode_bar 0] [expr {$x + 0.3}] [lindex $sns_bus 1]
     via2 [expr {$x - 0.2}] [expr {[lindex $sns_bus 0] + 0.1}] [expr {$x + 0.2}] [expr {[lindex $sns_bus 1] - 0.1}]
 }
-band m3 [expr {[x_of [lindex $sense_places 0]] - 0.5}] [expr {[x_of [lindex $sense_places end]] + 0.5}] $sns_bus
+band m3 [expr {[x_of [lindex [places_of Ms] 0]] - 0.5}] [expr {[x_of [lindex [places_of Ms] end]] + 0.5}] $sns_bus
 
 # fast-start switch: G in the middle, BIAS on the outer stripes
 # The switch is lvt, so it is placed here rather than through switch_pair, which
@@ -482,16 +481,16 @@ rect m3 [expr {$gate_column - 0.4}] [expr {$cex_top - 0.6}] [expr {$gate_column 
 via3 [expr {$gate_column - 0.3}] [expr {[lindex $gate_bus 0] + 0.1}] [expr {$gate_column + 0.3}] [expr {[lindex $gate_bus 1] - 0.1}]
 
 # SNUBBER
-# Rsn and Csn from S1 to VSS, past the last boost unit. S1 comes down on met5,
+# Rsn and Csn from S1 to VSS, near the right end of the row. S1 comes down on met5,
 # over the gate and BIAS buses, to the resistor's upper head; the lower head
 # feeds Csn's top plate on met4, and Csn's bottom plate joins the VSS bus.
 
 set snubber_x [expr {[x_of $end] - 12.0}]
 set snubber_y -12.0
 device Rsn sky130_fd_pr__res_high_po_5p73 $snubber_x $snubber_y {l 0.51 guard 0}
-set snubber_side 10.0
+set snubber_side 12.0
 set snubber_cap_x [expr {$snubber_x + 5.0 + $snubber_side / 2 + 0.93}]
-set snubber_cap_y [expr {$snubber_y - 1.5}]
+set snubber_cap_y [expr {[lindex $gate_bus 0] - 1.6 - $snubber_side / 2}]   ;# capm 1.34 um clear of the G vias
 device Csn sky130_fd_pr__cap_mim_m3_1 $snubber_cap_x $snubber_cap_y [list w $snubber_side l $snubber_side]
 
 rect m5 [expr {$snubber_x - 1.12}] [expr {$snubber_y + 1.5}] [expr {$snubber_x + 1.12}] 0.0

@@ -42,22 +42,22 @@ gate area (190 um2) still gives 1.1 % mirror sigma} 160 -40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 100 200 0 0 {name=Cex model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X}
 C {lab_pin.sym} 100 170 0 1 {name=l9 lab=S1}
 C {lab_pin.sym} 100 230 0 1 {name=l10 lab=G}
-T {0.13 pF beside Cgs, bottom plate on G: it sets the
-input Q for S11 over the band; the kit's models have
-no induced gate noise, so every 0.1 pF costs about
-0.3 dB of NF at ss, 85 C, 1000 MHz, and above 0.15 pF
-the NF row fails} 130 180 0 0 0.2 0.2 {}
+T {0.13 pF beside Cgs, bottom plate on G: it lowers
+the input Q so that S11 holds over the band; the kit's
+models have no induced gate noise, so each 0.1 pF
+costs about 0.3 dB of NF at ss, 85 C, 1000 MHz, and
+the 4.0 dB NF row fails above about 0.18 pF} 130 180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 400 200 0 0 {name=Rsn W=5.73 L=0.51 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 400 170 0 1 {name=l82 lab=S1}
 C {lab_pin.sym} 400 230 0 1 {name=l83 lab=SN}
 C {lab_pin.sym} 380 200 0 0 {name=l84 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 320 0 0 {name=Csn model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 320 0 0 {name=Csn model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
 C {lab_pin.sym} 400 290 0 1 {name=l85 lab=SN}
 C {lab_pin.sym} 400 350 0 1 {name=l86 lab=VSS}
 T {snubber: above the resonance of Ls with what
 loads S1 the source looks capacitive and Re(Zin)
 goes below 0 on the extracted core; 96 ohm with
-0.2 pF damp it, and more C only adds noise} 430 230 0 0 0.2 0.2 {}
+0.3 pF damp it, and more C only adds noise} 430 230 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 -200 0 0 {name=Mrc L=0.15 W=30 nf=6 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

@@ -13,7 +13,7 @@ C {res.sym} 0 50 0 0 {name=Rloss value=28.3 m=1}
 C {lab_pin.sym} 0 20 0 1 {name=l3 lab=LOSS}
 C {lab_pin.sym} 0 80 0 1 {name=l4 lab=OUT}
 T {coil model, Q = 10 at 900 MHz; 57 mV DC drop} 40 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 0 0 0 {name=Cadd model=cap_mim_m3_1 W=11.4 L=11.4 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 0 0 0 {name=Cadd model=cap_mim_m3_1 W=11.6 L=11.6 MF=1 spiceprefix=X}
 C {lab_pin.sym} 300 -30 0 1 {name=l5 lab=OUT}
 C {lab_pin.sym} 300 30 0 1 {name=l6 lab=VDD}
 T {0.28 pF with M2's drain and the 50 fF mixer
