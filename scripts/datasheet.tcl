@@ -786,7 +786,7 @@ proc datasheet::plot_layout {root gds path} {
         datasheet::fail "$gds: no such file"
     }
     set python [expr {[info exists ::env(PYTHON_EXE)] ? $::env(PYTHON_EXE) : "python3"}]
-    if {[catch {exec $python [file join $root doc lna_core_layout.py] $gds $path 800 300 2>@1} message]} {
+    if {[catch {exec $python [file join $root scripts layout_picture.py] $gds $path 800 300 2>@1} message]} {
         datasheet::fail "the layout plot: $message"
     }
 }
@@ -829,6 +829,21 @@ proc datasheet::row_lines {results} {
     return $lines
 }
 
+# The gate coil and the pad load of the match, from the board file that every
+# top-level bench includes.
+proc datasheet::board {root} {
+    set path [file join $root benches board.inc]
+    set text [datasheet::slurp $path]
+    if {![regexp -line {^\.subckt rf_feed A RFIN\n(?:.*\n)*?l1 A loss ([0-9.]+)n\nr1 loss RFIN ([0-9.]+)\n} $text -> inductance resistance]} {
+        datasheet::fail "$path: no gate coil (l1 and r1) in rf_feed"
+    }
+    if {![regexp -line {^cpad RFIN 0 ([0-9.]+)f$} $text -> pad]} {
+        datasheet::fail "$path: no pad load (cpad) in rf_pad"
+    }
+    set quality [expr {2 * acos(-1) * 900e6 * $inductance * 1e-9 / $resistance}]
+    return [dict create lg_nh $inductance lg_q [format %.0f $quality] pad_ff $pad]
+}
+
 proc datasheet::pin_check {root} {
     set text [datasheet::slurp [file join $root spice lna_top.spice]]
     set text [string map {"\n+" " "} $text]
@@ -855,7 +870,7 @@ proc datasheet::pin_check {root} {
 proc datasheet::pins {} {
     return {
         {{VDD, VDDD, VSS} supply {analog and logic supplies, 1.62 to 1.98 V}}
-        {RFIN input {RF, after the off-chip gate coil, DC-blocked by Cc}}
+        {RFIN input {RF, after the off-chip gate coil, DC-blocked by Cc, with the pad and ESD load that the match is designed for (Board and pad)}}
         {RFOUT output {mixer node, loaded by 50 fF}}
         {EN input {1 is on, 0 is power-down, seen by the logic through a two-flop synchroniser}}
         {IREF input {tester reference, 100 uA drawn from the pin during a search, at most 30 pF}}
@@ -906,6 +921,13 @@ proc datasheet::document {runs plots missing} {
     set corners [dict get $main config corners]
     set supplies [lmap corner $corners {dict get $corner vdd}]
     set temperatures [lmap corner $corners {dict get $corner temp}]
+    set board [datasheet::board [dict get $main config root]]
+    lappend lines "## Board and pad" "" \
+        "The input match is designed for the parts below, which every top-level bench carries (benches/board.inc). The mixer input on RFOUT is 50 fF." "" \
+        "| part | value |" "|---|---|" \
+        "| gate coil Lg, off chip, in the 50 ohm line ahead of RFIN | [dict get $board lg_nh] nH, Q [dict get $board lg_q] at 900 MHz |" \
+        "| pad and ESD load on RFIN | [dict get $board pad_ff] fF |" ""
+
     lappend lines "## Operating conditions" "" \
         "VDD and VDDD run from [tcl::mathfunc::min {*}$supplies] to [tcl::mathfunc::max {*}$supplies] V and the temperature from [tcl::mathfunc::min {*}$temperatures] to [tcl::mathfunc::max {*}$temperatures] C. Every row is judged at the corners below, unless the row names its own." "" \
         "| corner | process | VDD and VDDD (V) | temperature (C) | resistors | capacitors |" "|---|---|---|---|---|---|"

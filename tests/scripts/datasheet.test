@@ -322,6 +322,28 @@ test datasheet-wake-1 {gain of each period after the enable edge} -body {
 
 # PINS
 
+test datasheet-board-1 {the gate coil and the pad load from the board file} -body {
+    datasheet::board $root
+} -match regexp -result {^lg_nh [0-9.]+ lg_q 30 pad_ff 200$}
+
+test datasheet-board-2 {a board file without the pad load fails} -body {
+    set folder [makeDirectory board2]
+    file mkdir [file join $folder benches]
+    set channel [open [file join $folder benches board.inc] w]
+    puts $channel ".subckt rf_feed A RFIN\nl1 A loss 19.8n\nr1 loss RFIN 3.732\n.ends rf_feed"
+    close $channel
+    datasheet::board $folder
+} -returnCodes error -match glob -result {*no pad load*}
+
+test datasheet-board-3 {a gate coil twice as large gives twice the Q} -body {
+    set folder [makeDirectory board3]
+    file mkdir [file join $folder benches]
+    set channel [open [file join $folder benches board.inc] w]
+    puts $channel ".subckt rf_feed A RFIN\nl1 A loss 39.6n\nr1 loss RFIN 3.732\n.ends rf_feed\ncpad RFIN 0 100f"
+    close $channel
+    datasheet::board $folder
+} -result {lg_nh 39.6 lg_q 60 pad_ff 100}
+
 test datasheet-pins-1 {the pins match lna_top, and a pin left out of the netlist fails} -body {
     datasheet::pin_check $root
     set other [makeDirectory pins]

@@ -3,9 +3,9 @@ import sys
 
 import klayout.lay as lay
 
-# Writes doc/lna_core_layout.png from build/layout/lna_core.gds, 1200 x 420 unless
+# Writes a PNG of a GDS (the datasheet's layout plot), 1200 x 420 unless
 # a width and height follow:
-#   $PYTHON_EXE doc/lna_core_layout.py build/layout/lna_core.gds doc/lna_core_layout.png [WIDTH HEIGHT]
+#   $PYTHON_EXE scripts/layout_picture.py build/layout/lna_core.gds doc/plots/lna_core_layout.png [WIDTH HEIGHT]
 source, target = sys.argv[1:3]
 width, height = (int(size) for size in sys.argv[3:5]) if len(sys.argv) > 4 else (1200, 420)
 view = lay.LayoutView()
