@@ -182,9 +182,8 @@ Every search of both runs ended with TRIM_DONE. The worst of the 90 is now
 (ff_hot) for the copy resistors above. The codes are one lower than before
 because the DAC's fixed part grew by two units (the record Crossings).
 
-We did not run the 100-sample ``make mismatch`` on this circuit, because the
-drawn core still has one sense unit. It must be rerun once the drawing
-follows.
+Runs M5 and M6 used the schematic core, because the drawing still had one
+sense unit then. Runs M8 and M9 below are on the drawn four-unit core.
 
 The last decision
 -----------------
@@ -235,7 +234,12 @@ the last compare would have left the earlier decisions leaning:
      - -10.5 to 15.6 %
      - -0.8 to 0.8 %
 
-What is left at ss_cold is the bias node itself. BIAS reaches G through the
+On the drawn core with the lvt fast-start switch (run M8) the share left at
+the LATCH rise is -0.7 to 0.7 % at tt, -0.3 to 1.0 % at ss_cold and -0.8 to
+0.8 % at ff_hot over every step of the 300 searches, under a hundredth of a
+code on any decision (``tclsh scripts/settling.tcl`` on each record).
+
+In runs M5 and M6 what was left at ss_cold was the bias node itself. BIAS reaches G through the
 held fast-start switch, which is in subthreshold at ss_cold (about
 3.75 kohm), so G's 15 pF draws a slow tail from Ms's gate for 60 ns after
 each step. It puts the decision after an 8-code step 0.13 code off and the
@@ -365,3 +369,78 @@ three sigma reached 30.77 there. The untrimmed current is the core current at
 code 16, with the half cell off and the fast-start switch held, over the
 200 ns before the first compare. The trimmed current is read over the last
 200 ns of the record, with the half cell on.
+
+Figures of runs M8 and M9
+-------------------------
+
+Run M8: ``make mismatch`` (``signoff sim signoff/lna.toml trim --corner
+tt,ss_cold,ff_hot --samples 100 -j 5``) on 2026-12-26 at commit c608681, with
+lna_core extracted from its drawing (Ms and Msc as four units each, the Kelvin
+tap, Cex, the gate resistance), the pad load, and the other blocks from their
+schematics, Ls's DC resistance at its nominal 1.57 ohm.
+
+Run M9: a copy of the same commit with Ls's DC resistance at half of its
+900 MHz loss (``ls_dc_ohm`` = 1.0745 ohm in ``spice/lna_top.spice``),
+``signoff sim signoff/lna.toml trim --corner ss_cold --samples 100 -j 3`` on
+2026-12-26. The copy lives outside the repository.
+
+.. list-table::
+   :header-rows: 1
+
+   * - run, corner
+     - samples
+     - untrimmed mA, mean and sigma
+     - code, range
+     - code sigma
+     - code mean -3 to +3 sigma
+     - trimmed mA, worst
+     - trimmed sigma, mA
+     - TRIM_FAIL
+   * - M8, tt
+     - 100
+     - 2.0787, 0.0434
+     - 10 to 17
+     - 1.41
+     - 9.17 to 17.61
+     - 2.0662
+     - 0.0217
+     - 0
+   * - M8, ss_cold
+     - 100
+     - 1.8172, 0.0443
+     - 18 to 26
+     - 1.81
+     - 16.88 to 27.76
+     - 2.0744
+     - 0.0211
+     - 0
+   * - M8, ff_hot
+     - 100
+     - 2.4267, 0.0449
+     - 1 to 7
+     - 1.22
+     - 0.78 to 8.08
+     - 1.9299
+     - 0.0240
+     - 0
+   * - M9, ss_cold, half the DC resistance
+     - 100
+     - 1.8172, 0.0443
+     - 18 to 26
+     - 1.81
+     - 16.88 to 27.76
+     - 2.0728
+     - 0.0211
+     - 0
+
+All 300 searches of run M8 ended within 4 % of 2.0 mA, from 1.9299 mA
+(-3.5 %, ff_hot) to 2.0744 mA (+3.7 %, ss_cold), every one with TRIM_DONE and
+none with TRIM_FAIL. The trimmed sigma fell from 1.5 to 1.7 % of 2.0 mA in run
+M1 to 1.1 to 1.2 %. The lowest sense drop was 419.5 mV (ff_hot). Run M9 ended
+on the same codes in every sample, and its worst search moved from 2.0744 to
+2.0728 mA, so the coil's DC resistance no longer reaches the trimmed current.
+
+The summary still fails at ff_hot: the code's mean minus three sigma is 0.78,
+below the 2 that the code row asks for, and one sample ended on code 1. The
+code's spread is listed in ``signoff/pending`` (dr21-code-range, the record
+Crossings).
