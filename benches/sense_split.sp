@@ -7,7 +7,7 @@ lawake-lna sense_split: the parts of the trim that the search cannot see, at the
 .param ms_units = 4
 .param mr_units = 1
 .param resistor_ratio = 8
-.param fixed_units = 96
+.param fixed_units = 94
 .csparam iref_a = {iref}
 .csparam ms_units = {ms_units}
 .csparam mr_units = {mr_units}

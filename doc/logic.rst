@@ -17,13 +17,13 @@ unit counts of ``xschem/lna_dac.sch`` and the sense ratio of the architecture:
      - source
    * - one DAC unit
      - 16 uA of core current
-     - 125 units (code 14 with the half cell) make the nominal 2.0 mA
+     - 125 units (code 15 with the half cell) make the nominal 2.0 mA
    * - fixed part
-     - 96 units, 1.536 mA
-     - code 0 is 0.77 of nominal
+     - 94 units, 1.504 mA
+     - code 0 is 0.75 of nominal
    * - code step
      - 2 units, 32 uA
-     - code 31 is 1.26 of nominal
+     - code 31 is 1.25 of nominal
    * - half cell
      - 1 unit, 16 uA
      - on only while no search runs

@@ -364,7 +364,7 @@ C {lab_pin.sym} 4220 170 0 1 {name=l169 lab=BH_x}
 C {lab_pin.sym} 4220 230 0 1 {name=l170 lab=VSS}
 C {lab_pin.sym} 4180 200 0 0 {name=l171 lab=BOOST}
 C {lab_pin.sym} 4220 200 0 1 {name=l172 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 0 600 0 0 {name=MF L=1 W=0.5 nf=1 mult=96
+C {sky130_fd_pr/pfet_01v8.sym} 0 600 0 0 {name=MF L=1 W=0.5 nf=1 mult=94
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -372,7 +372,7 @@ C {lab_pin.sym} 20 630 0 1 {name=l173 lab=nfixed}
 C {lab_pin.sym} 20 570 0 1 {name=l174 lab=VDD}
 C {lab_pin.sym} -20 600 0 0 {name=l175 lab=IU}
 C {lab_pin.sym} 20 600 0 1 {name=l176 lab=VDD}
-T {fixed part, 96 units, 0.768 of nominal: code 14 with the half cell is the nominal 2.0 mA, a code below the middle, which centres the codes found over the corners} 60 580 0 0 0.25 0.25 {}
+T {fixed part, 94 units, 0.752 of nominal: code 15 with the half cell is the nominal 2.0 mA, which puts the DC codes of the corners and crossings over mismatch at 2.1 to 27.4} 60 580 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 750 0 0 {name=MFS L=0.18 W=2 nf=1 mult=48
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

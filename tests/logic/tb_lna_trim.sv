@@ -7,14 +7,14 @@ module tb_lna_trim;
   localparam real SLACK  = 5.0;                  // allowance for gate delays in edge timing
 
   // DAC AND COMPARATOR
-  // lna_dac has 96 fixed units, 2 units per code step and a half cell of 1 unit, and
-  // code 14 with the half cell (125 units) is the nominal 2.0 mA, so one unit is
-  // 16 uA of core current and the codes span 0.77 to 1.26 of nominal. M1 is 2.5 times
+  // lna_dac has 94 fixed units, 2 units per code step and a half cell of 1 unit, and
+  // code 15 with the half cell (125 units) is the nominal 2.0 mA, so one unit is
+  // 16 uA of core current and the codes span 0.75 to 1.25 of nominal. M1 is 2.5 times
   // the four sense units and Rs2 is 8 times Rs1, so the comparator trips where the core
   // current passes 20 times IREF (the architecture, operation). The decision time is a
   // budget that the flow's constraints give the comparator too.
   localparam real UNIT_MA     = 0.016;
-  localparam real FIXED_MA    = 96 * UNIT_MA;
+  localparam real FIXED_MA    = 94 * UNIT_MA;
   localparam real STEP_MA     = 2 * UNIT_MA;
   localparam real HALF_MA     = UNIT_MA;
   localparam real SENSE_RATIO = 20.0;
@@ -312,7 +312,7 @@ module tb_lna_trim;
       end
 
     test_case = "nominal IREF";
-    run_search(IREF_MA, 14, 1'b0);
+    run_search(IREF_MA, 15, 1'b0);
     if (!near(core_ma, 2.0))
       fail($sformatf("core current %0.4f mA at 100 uA", core_ma));
 

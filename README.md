@@ -45,7 +45,7 @@ clock.
 | lna_casc | xschem | cascode gate bias with its bypass |
 | lna_degen, lna_tank | xschem | Ls, and the load tank with its de-Q resistor, as coil models with their 900 MHz loss and Ls's own DC resistance |
 | lna_ref | xschem | Vbe and delta-Vbe current with one amplifier, flat over temperature, start-up and READY |
-| lna_dac | xschem | 5-bit PMOS DAC, 0.77 to 1.26 of nominal, half-LSB cell, x4 boost |
+| lna_dac | xschem | 5-bit PMOS DAC, 0.75 to 1.25 of nominal, half-LSB cell, x4 boost |
 | lna_comp | xschem | clocked latch comparator, Rs1 and Rs2 and their switches |
 | lna_wake | xschem | enable buffers, the cascode detector and the one-shot with its boost, hard-on and held phases |
 | lna_trim | SystemVerilog | SAR search, synthesised to sky130_fd_sc_hd cells for the transistor benches |
