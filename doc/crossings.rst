@@ -925,3 +925,181 @@ timers were left as they were, so the core current at 300 ns is up to 4.38 %
 off at ss_hot against the row's 5 %, and 6.5 % off at the end of the pulse at
 ff_hot. The drift row gives 1.968 to 2.024 mA, the power at tt is 4.205 mW and
 the power-down current at ff_hot 0.137 uA.
+
+The merged circuit
+------------------
+
+Runs C13 and C14 are on the circuit that the design review's repairs left: the
+drawn core with four sense units, the Kelvin tap, Cex and the gate resistance,
+the pad and Cc's plate on RFIN, the reworked wake, the comparator's filters and
+lna_ref at four times the mirror area. Runs C3 to C12 were taken while lna_core's
+drawing still had one sense unit against the schematic's four, so the DC search
+in them used the wrong sense ratio, and their means and sigmas do not carry
+over.
+
+Run C13: ``make crossings JOBS=6`` on 2026-12-26 at commit c608681, the
+benches step (ac, noise, stability, startup, refloop, dac_sweep, comp_check,
+wakeup, powerdown at the five crossings).
+
+Run C14: ``tclsh scripts/crossings.tcl -j 6 -samples 30 mismatch report`` on
+2026-12-26 at commit 8ecfa13, which differs from C13 only in the DAC's fixed
+part (94 units against 96, one code higher everywhere).
+
+.. list-table:: Rows at the crossings (run C13)
+   :header-rows: 1
+
+   * - row
+     - ss_cold_rlow
+     - ff_hot_lowvdd
+     - ff_cold_rhigh
+     - ff_hot_rhigh
+     - ss_hot_rlow
+   * - gain, lowest over the band (at least 18 dB)
+     - 23.73
+     - 22.93
+     - 25.43
+     - 24.28
+     - 22.95
+   * - NF, highest over the band (at most 4.0 dB)
+     - 2.32
+     - 3.58
+     - 2.31
+     - 3.69
+     - 3.71
+   * - S11, highest over the band (at most -8 dB)
+     - -10.26
+     - -10.43
+     - -11.14
+     - -10.65
+     - -10.28
+   * - wake to 1 dB, the worse case (at most 300 ns)
+     - 163.3
+     - 153.3
+     - 164.4
+     - 174.4
+     - 152.2
+   * - core current's error from 300 ns on (at most 5 %)
+     - 0.89
+     - 3.78
+     - 0.75
+     - 1.18
+     - 3.37
+   * - lowest Re(Zin), 1 MHz to 30 GHz (at least 0 ohm)
+     - 0.172
+     - 1.115
+     - 0.885
+     - 1.121
+     - 1.010
+   * - reference phase margin (at least 45 deg)
+     - 58.5
+     - 68.2
+     - 55.7
+     - 64.7
+     - 69.0
+   * - reference start-up to 5 % (at most 300 ns)
+     - 168.5
+     - 218.2
+     - 214.8
+     - 203.7
+     - 233.1
+   * - power-down current (at most 2 uA)
+     - 0.003
+     - 0.095
+     - 0.004
+     - 0.137
+     - 0.011
+   * - comparator's wrong decisions of eight at 1 %
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - sense drop at nominal (the comparator bench), mV
+     - 405.9
+     - 432.1
+     - 543.2
+     - 576.2
+     - 430.6
+
+Every row is met at every crossing. The NF is the thinnest, 3.71 dB at
+ss_hot_rlow against 4.0 dB, and misses the targets of the design review (the
+pending row nf-targets). The core current at the one-shot's end is 4.5 to
+6.1 % off at ff_hot_lowvdd and ss_hot_rlow, where lna_ref's current settles
+last, and within 3.8 % from 300 ns on. The comparator bench's sense drop at
+ss_cold_rlow is 405.9 mV at nominal current, just above the 400 mV that the
+locked row asks at the four corners.
+
+.. list-table:: The code's spread over 30 mismatch samples (run C14, against run C2)
+   :header-rows: 1
+
+   * - corner
+     - mean
+     - sigma
+     - sigma in C2
+     - change
+     - mean -3 to +3 sigma
+   * - tt
+     - 13.75
+     - 1.06
+     - 1.88
+     - -44 %
+     - 10.56 to 16.94
+   * - ss_cold
+     - 22.54
+     - 1.44
+     - 2.48
+     - -42 %
+     - 18.22 to 26.87
+   * - ss_hot
+     - 22.35
+     - 1.19
+     - 2.06
+     - -42 %
+     - 18.77 to 25.93
+   * - ff_hot
+     - 4.99
+     - 0.81
+     - 1.46
+     - -45 %
+     - 2.56 to 7.42
+   * - ss_cold_rlow
+     - 5.17
+     - 1.01
+     - 1.78
+     - -43 %
+     - 2.14 to 8.20
+   * - ff_hot_lowvdd
+     - 5.54
+     - 0.82
+     - 1.48
+     - -45 %
+     - 3.08 to 8.00
+   * - ff_cold_rhigh
+     - 23.22
+     - 1.39
+     - 2.47
+     - -44 %
+     - 19.06 to 27.37
+   * - ff_hot_rhigh
+     - 22.35
+     - 1.14
+     - 2.01
+     - -43 %
+     - 18.94 to 25.75
+   * - ss_hot_rlow
+     - 5.04
+     - 0.85
+     - 1.50
+     - -43 %
+     - 2.49 to 7.59
+
+The code_range row is met: the mean and three sigma lie within 2.14
+(ss_cold_rlow) and 27.37 (ff_cold_rhigh) against 2 to 29, and every sigma is
+42 to 45 % below run C2's, against the 20 % aimed at. The nominal code at tt is
+13.75 against 14.94. The start_released row holds (S at most 0.037 V over the
+270 samples). The draws differ from C2's, because the circuit has other devices,
+so the change in sigma carries the draw's own spread of about 13 % at 30
+samples. Against C2 the sense copy is four units, which the DC search judges
+through the sense drops, and lna_ref's mirrors have four times their area. The
+low end is thin: the resistor corner moves the means by 17 to 18 codes, which
+leaves about 9 codes for the spread.

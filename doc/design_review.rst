@@ -162,8 +162,9 @@ Review of the first cut and the drawn core's plan
 The first cut, the plan for the drawn core and the faster sign-off run were
 read again with hand calculations, and the first cut was run at five
 crossings and from a settled power-down. Each case below was worked through
-the design. Every fix is in it, but DR21's falls short at two corners and is
-listed in ``signoff/pending``. No limit was eased.
+the design. Every fix is in it. DR21's first fix fell short at two corners,
+and its second, under DR31 below, holds at every corner and crossing. No limit
+was eased.
 
 .. list-table::
    :header-rows: 1
@@ -257,8 +258,9 @@ listed in ``signoff/pending``. No limit was eased.
      - ``dac_code`` bench over 30 mismatch samples at every corner and
        crossing (``make crossings``), and the trim bench over 100 samples
        (``make mismatch``), recorded in the records Crossings and
-       Mismatch; the fix falls short at ss_cold and at ff, 1.98 V, -40 C
-       with res high, listed in ``signoff/pending``
+       Mismatch; this fix fell short at ss_cold and at ff, 1.98 V, -40 C
+       with res high, and DR31's met the row (run C14 of the record
+       Crossings)
    * - DR22
      - serious
      - The wakeup bench measured the wake after a 40 ns EN-low pulse only.
@@ -395,13 +397,13 @@ lists it with its best figure.
        resistor and comparator path.
      - Ms is four units of Mr's size (M1:Ms = 10:4, Rs2 = 8 Rs1), the
        comparator's input filters and kickback dummies were resized, the
-       DAC's fixed part moved the nominal code one lower, and lna_ref's
-       mirrors are at four times the area. The part the search cannot see
-       fell from 1.3 to 1.5 % sigma to 0.8 to 0.9 %. The code's sigma fell
-       14 to 25 %, short of the 20 % at six corners, and the code row is
-       still missed.
+       DAC's fixed part centres the codes, and lna_ref's mirrors are at four
+       times the area. The part the search cannot see fell from 1.3 to 1.5 %
+       sigma to 0.8 to 0.9 %, every search of 300 ended within 4 %, and the
+       code's sigma fell 42 to 45 % at every corner and crossing, with its
+       mean and three sigma within 2.14 to 27.37.
      - ``make mismatch`` and ``make crossings``, in the records Mismatch and
-       Crossings; ``signoff/pending`` (dr21-code-range)
+       Crossings (runs M8, M10, C14)
    * - DR32
      - serious
      - signoff extracts one device a gate, so a drawn block of many units
