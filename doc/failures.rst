@@ -470,3 +470,61 @@ The first layout with M1's gates contacted at both ends put 167 fF on G, from a
 wide gate bus doubled on the fifth metal and wide bars and straps. A 1 um bus
 fed at the centroid, thin bars and source and drain metal over part of each
 stripe brought it to 114 fF.
+
+Four sense units on S1
+----------------------
+
+Drawing Ms as four units lengthened the row and added about 35 fF to S1, and
+the lowest input resistance went to -0.21 ohm at ss_cold. The boost units'
+sources moved from the tap to VSS, since they conduct only while the macro
+wakes, the sense line was narrowed and the snubber's capacitor set to 0.3 pF,
+which gave 0.63 ohm at ss_cold and 0.17 ohm at ss_cold_rlow. The first values
+of the re-centred network then missed S11 at ff_hot_lowvdd (-9.93 dB) and
+ff_hot_rhigh (-10.00 dB) against the -10 dB aimed at, and Lg of 19.8 nH with
+Cadd at 11.6 um brought them to -10.42 and -10.67 dB. With the mirror units in
+the middle of the row, M1's outer units first gave 2.374 ohm of gate
+resistance, and a 2 um gate bus brought it to 1.911 ohm.
+
+Cex and the noise figure
+------------------------
+
+With the pad load present, every search over Lg, Ls and the tank drove Cex to
+zero, and a first cut left it out. The kit's nfet_01v8 has no induced gate
+noise, so a capacitor beside Cgs adds capacitance to the input without the
+noise benefit that the technique relies on, and each 0.1 pF costs about
+0.3 dB of NF at ss_hot and 1000 MHz. A smaller M1 with more Cex did no better
+(3.94 dB at best with S11 at -10 dB). Cex stays in the core at 0.13 pF, where
+S11 holds over the band and the NF is 3.83 dB at ss_hot, and the NF targets
+are listed in ``signoff/pending``.
+
+The reference at half current
+-----------------------------
+
+Three mismatch samples (two at ss_cold, one at ss_cold_rlow) rested with both
+amplifier inputs at 0.65 V, the diodes off and the reference at 3.2 uA
+against 7.2 uA, while the start-up's node S read released. R1B's 2 % skew had
+been cancelled by a 2.3 % mismatch of MPA against MPB, which left a flat,
+balanced region. R1B is now 5 % short and MPA and MPB have four times the
+area, and no sample of the next runs rested there. The state appeared only
+under signoff's ngspice settings. A wider start-up switch, tried to cut IU's
+overshoot, let the start-up rest half on (S at 0.9 V) in four of 270 samples,
+so MSA is now driven from R1 through an inverter and the switch kept its size.
+
+A longer hard-on phase in the wake
+----------------------------------
+
+With IU settling later after lna_ref's change, the core current was 4.4 %
+off at 300 ns at ss_hot. Keeping the fast-start switch hard on 2.5 times
+longer brought that to 1.0 %, but G then followed BIAS through IU's overshoot
+and the gain stayed more than 1 dB high until 301 ns at ss_hot, past the
+300 ns limit (wakeup bench at the four corners, 2026-12-26). The timer was
+left as it was.
+
+DC codes too low at the low-resistor corners
+--------------------------------------------
+
+With the DAC's fixed part at 96 units the nominal code was 14, and over 30
+samples the DC code's mean less three sigma was 1.14 at ss_cold_rlow, while
+the top end was 26.37 at ff_cold_rhigh (``make crossings``, 2026-12-26). The
+fixed part is now 94 units, so code 15 with the half cell is the nominal
+2.0 mA, and the range is 2.14 to 27.37.
