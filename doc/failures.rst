@@ -515,9 +515,9 @@ A longer hard-on phase in the wake
 
 With IU settling later after lna_ref's change, the core current was 4.4 %
 off at 300 ns at ss_hot. Keeping the fast-start switch hard on 2.5 times
-longer brought that to 1.0 %, but G then followed BIAS through IU's overshoot
-and the gain stayed more than 1 dB high until 301 ns at ss_hot, past the
-300 ns limit (wakeup bench at the four corners, 2026-12-26). The timer was
+longer brought that to 1.0 %, but the gain then came within 1 dB only at
+301 ns at ss_hot, past the 300 ns limit, as G followed BIAS through IU's
+overshoot for longer (wakeup bench at the four corners, 2026-12-26). The timer was
 left as it was.
 
 DC codes too low at the low-resistor corners
