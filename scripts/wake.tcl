@@ -56,11 +56,7 @@ proc wake::average {periods} {
 # the tone's own swing drops out of the current.
 proc wake::means {times values f start} {
     set period [expr {1.0 / $f}]
-    set count [expr {int(floor(([lindex $times end] - $start) / $period))}]
-    if {$count < 1} {
-        wave::fail "no whole period of $f Hz after $start"
-    }
-    set samples [wave::resample $times $values $start [expr {$period / 64}] [expr {$count * 64}] 0.5]
+    lassign [wave::period_samples $times $values $f $start] count samples
     set result {}
     for {set cycle 0} {$cycle < $count} {incr cycle} {
         set sum [tcl::mathop::+ {*}[lrange $samples [expr {$cycle * 64}] [expr {$cycle * 64 + 63}]]]

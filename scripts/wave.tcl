@@ -174,15 +174,22 @@ proc wave::tone {times values f start stop} {
     return [expr {2.0 * hypot($real, $imaginary) / $count}]
 }
 
-# Amplitude of each whole period at frequency f from start to the end of the
-# record, as a list of {end-of-period amplitude} pairs.
-proc wave::periods {times values f start} {
+# Every whole period at frequency f from start to the end of the record, 64
+# samples each at the middle of their slots, as {count samples}.
+proc wave::period_samples {times values f start} {
     set period [expr {1.0 / $f}]
     set count [expr {int(floor(([lindex $times end] - $start) / $period))}]
     if {$count < 1} {
         wave::fail "no whole period of $f Hz after $start"
     }
-    set samples [wave::resample $times $values $start [expr {$period / 64}] [expr {$count * 64}] 0.5]
+    return [list $count [wave::resample $times $values $start [expr {$period / 64}] [expr {$count * 64}] 0.5]]
+}
+
+# Amplitude of each whole period at frequency f from start to the end of the
+# record, as a list of {end-of-period amplitude} pairs.
+proc wave::periods {times values f start} {
+    set period [expr {1.0 / $f}]
+    lassign [wave::period_samples $times $values $f $start] count samples
     set pi [expr {acos(-1.0)}]
     set cosines [set sines {}]
     for {set index 0} {$index < 64} {incr index} {
