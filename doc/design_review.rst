@@ -403,7 +403,7 @@ lists it with its best figure.
        code's sigma fell 42 to 45 % at every corner and crossing, with its
        mean and three sigma within 2.14 to 27.37.
      - ``make mismatch`` and ``make crossings``, in the records Mismatch and
-       Crossings (runs M8, M10, C14)
+       Crossings (runs M8, M9, C14)
    * - DR32
      - serious
      - signoff extracts one device a gate, so a drawn block of many units
@@ -431,3 +431,10 @@ lists it with its best figure.
        sets the wake.
      - ``wakeup`` bench at every corner (core current at 300 ns and at the
        one-shot's end)
+   * - DR35
+     - moderate
+     - Datasheet figures of an older circuit; RST_N not asked at power-up;
+       the fast-start switch's release after 300 ns unstated.
+     - Datasheet regenerated from run V1 (record Verification); Use and pins
+       amended.
+     - ``make datasheet`` in CI

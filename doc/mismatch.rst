@@ -440,7 +440,9 @@ M1 to 1.1 to 1.2 %. The lowest sense drop was 419.5 mV (ff_hot). Run M9 ended
 on the same codes in every sample, and its worst search moved from 2.0744 to
 2.0728 mA, so the coil's DC resistance no longer reaches the trimmed current.
 
-The summary still fails at ff_hot: the code's mean minus three sigma is 0.78,
-below the 2 that the code row asks for, and one sample ended on code 1. The
-code's spread is listed in ``signoff/pending`` (dr21-code-range, the record
-Crossings).
+The summary of run M8 fails at ff_hot: the code's mean minus three sigma is
+0.78, below the 2 that the code row asks for, and one sample ended on code 1.
+The DAC's fixed part then went from 96 to 94 units, which puts every code one
+higher, and the code row is met over 30 samples at every corner and crossing
+on that circuit (run C14 in the record Crossings). ``make mismatch`` has not
+been run on it.

@@ -84,7 +84,7 @@ rows). Every figure of this bench is the model's and is named model.*.
 
 The decision and exponent fits step the code three and four codes either side
 of the DC code, so a DC code below 4 or above 27 stops the bench with an
-error rather than a figure. The four corners give codes 6 to 23, but a
+error rather than a figure. The four corners give codes 5 to 23, but a
 mismatch run of this bench at ss_cold could reach that end (see DR21 in the
 design review).
 
@@ -95,8 +95,8 @@ comparator and the logic) is an estimate from .noise of their static state.
 Model figures
 -------------
 
-From `signoff sim signoff/lna.toml model --corner tt,ss_cold,ss_hot,ff_hot
--j 2` on 2026-12-25 (run M1), on the circuit of this commit.
+From the model bench of ``signoff run signoff/lna.toml`` at commit 7321da8 on
+2026-12-26 (run V1 in the record Verification), one thread a corner.
 
 .. list-table::
    :header-rows: 1
@@ -110,83 +110,83 @@ From `signoff sim signoff/lna.toml model --corner tt,ss_cold,ss_hot,ff_hot
      - 14
      - 23
      - 23
-     - 6
+     - 5
    * - model gain at 900 MHz, dB
-     - 26.259
-     - 26.201
-     - 25.376
-     - 25.897
+     - 25.555
+     - 26.657
+     - 26.002
+     - 24.222
    * - transistors' gain at 900 MHz, dB
-     - 26.221
-     - 26.172
-     - 25.341
-     - 25.862
+     - 25.538
+     - 26.646
+     - 25.980
+     - 24.205
    * - gain error at 800 MHz, dB (model_gain_800)
-     - -0.015
-     - -0.018
-     - -0.016
-     - -0.008
+     - -0.028
+     - -0.040
+     - -0.028
+     - -0.019
    * - gain error at 900 MHz, dB (model_gain)
-     - 0.038
-     - 0.029
-     - 0.035
-     - 0.036
+     - 0.017
+     - 0.011
+     - 0.023
+     - 0.017
    * - gain error at 1000 MHz, dB (model_gain_1000)
-     - -0.019
-     - -0.016
-     - -0.023
-     - -0.019
+     - 0.010
+     - 0.020
+     - 0.003
+     - 0.005
    * - IIP3, dBm
-     - -8.44
-     - -8.65
-     - -8.65
-     - -7.49
+     - -7.25
+     - -8.84
+     - -8.39
+     - -5.17
    * - P1dB, dBm
-     - -18.05
-     - -18.26
-     - -18.26
-     - -17.11
+     - -16.86
+     - -18.45
+     - -18.00
+     - -14.79
    * - NF, highest over 800 to 1000 MHz, dB
-     - 2.31
-     - 1.82
-     - 2.97
-     - 2.68
+     - 3.05
+     - 2.40
+     - 3.82
+     - 3.57
    * - wake to within 1 dB of the settled gain, ns
-     - 91
-     - 270
-     - 225
-     - 114
-   * - wall time of the corner, minutes
+     - 161
+     - 182
+     - 203
+     - 128
+   * - wakeup bench's wake, the worse case, ns
+     - 164.4
+     - 221.1
+     - 222.2
+     - 126.7
+   * - minutes of the corner's job
+     - 3.8
+     - 3.4
      - 3.5
-     - 3.3
      - 3.2
-     - 2.7
 
-The four corners ran two at a time on one thread each and took 6.6 minutes
-in all (12.7 minutes of CPU). The model's NF is within 0.01 dB of the noise
-bench. No row compares the model's wake with the transistors. It is the time
-until the gain stays within 1 dB of the gain at the DC operating point, and it
-differs from the wakeup bench by -53 to +74 ns (tt to ss_cold), because the
-model follows the core current alone. At ss_cold the core current is still
-about 50 % above its DC value 250 ns after EN, and the fitted power of the current,
-taken within four codes of the DC code, puts the gain more than 1 dB high
-until 270 ns. On transistors the gain at 250 ns is only 0.56 dB above the ac
-bench's 26.17 dB at 900 MHz, and falls to 26.20 dB at 500 ns (the wakeup
-bench's record at ss_cold in the CI run of commit 4fcf370, 2026-12-25).
-The wakeup bench's final value, 26.19 dB, lies within 0.02 dB of the ac
-bench's, so its 195.6 ns stands, and the model's wake is a pessimistic
-estimate far from the DC point.
+The model's NF is within 0.01 dB of the noise bench. No row compares the
+model's wake with the transistors'. It is the time until the model's gain
+stays within 1 dB of its gain at the DC operating point, with the gain
+following the core current alone. It is shorter than the wakeup bench's at
+ss, by 39 ns at ss_cold and 19 ns at ss_hot, so it is not a bound on the wake.
 
 Planted fault of the model
 --------------------------
 
 The circuit fault tank_cap_doubled (``tests/faults/tank_cap_doubled.patch``)
-enters the tank's Cadd as 14 x 28 um in place of 14 x 14 um. The gain row
-catches it on the ac bench: a patched copy gave 16.42 dB at tt and 14.46 dB at
-ss_hot (``signoff sim signoff/lna.toml ac --corner tt,ss_hot``, 2026-12-25).
-``make model`` at tt on the clean worktree and on a patched copy, run side by
-side on 2026-12-25 (3.4 minutes each), shows the fitted model following the
-circuit:
+enters the tank's Cadd as 11.6 x 23.2 um in place of 11.6 x 11.6 um. The gain
+row catches it on the ac bench: in the faults of run V1 the patched copy's gain
+fell to 16.96 dB at ss_hot, and was 19.93 dB at its best corner.
+
+The model was checked against the same fault on the circuit of 2026-12-25,
+before the pad, Cc's plate and the gate resistance, when Cadd was 14 x 14 um
+and the fault 14 x 28 um. ``make model`` at tt on the clean worktree and on a
+patched copy, run side by side on 2026-12-25 (3.4 minutes each), showed the
+fitted model following the circuit. It has not been run on this circuit, so
+the clean column is not this circuit's:
 
 .. list-table::
    :header-rows: 1

@@ -876,7 +876,7 @@ proc datasheet::pins {} {
         {IREF input {tester reference, 100 uA drawn from the pin during a search, at most 30 pF}}
         {TRIM_CLK input {10 MHz tester clock}}
         {TRIM_START input {rising edge starts a search while EN is high}}
-        {RST_N input {logic reset, sets CODE to 16 unless CODE_LOAD is high}}
+        {RST_N input {logic reset, sets CODE to 16 unless CODE_LOAD is high; hold low at every power-up until the supplies are up, with CODE_LOAD high, as the logic has no power-on reset and a busy state blocks CODE_LOAD}}
         {{CODE_IN[4:0], CODE_LOAD} input {a stored code, loaded with no clock}}
         {{CODE[4:0]} output {trim code}}
         {{TRIM_DONE, TRIM_FAIL} output {search ended normally, or was refused, aborted or ran to 0 or 31}}
@@ -899,7 +899,7 @@ proc datasheet::document {runs plots missing} {
         lappend lines ""
     }
 
-    lappend lines "lawake-lna is a trimmed 900 MHz low-noise amplifier hard macro on SKY130 for a duty-cycled sub-GHz receiver. The core is an inductively degenerated cascode stage on nfet_01v8 biased at 2.0 mA, with a MIM capacitor (Cex) across the input device's gate and source so that the 50 ohm match and a low noise figure are reached together at that current. A 1:10 replica mirror fed by a 5-bit current DAC on a bandgap-type reference sets the bias. A successive-approximation search in logic trims it against the tester's 100 uA on IREF, and a one-shot shorts the bias resistor while the macro wakes, so that the gain is final within 300 ns of EN." ""
+    lappend lines "lawake-lna is a trimmed 900 MHz low-noise amplifier hard macro on SKY130 for a duty-cycled sub-GHz receiver. The core is an inductively degenerated cascode stage on nfet_01v8 biased at 2.0 mA, with a MIM capacitor (Cex) across the input device's gate and source so that the 50 ohm match and a low noise figure are reached together at that current. A 1:10 replica mirror fed by a 5-bit current DAC on a bandgap-type reference sets the bias. A successive-approximation search in logic trims it against the tester's 100 uA on IREF, and a one-shot shorts the bias resistor while the macro wakes, so that the gain is within 1 dB of its final value at most 300 ns after EN rises." ""
 
     lappend lines "## Block diagram" "" "```" \
         { 50 ohm -- Lg (Q 30, off chip) -- RFIN -- lna_feed --+-- lna_core: M1 / M2 cascode -- RFOUT -- lna_tank -- VDD} \
@@ -1001,7 +1001,7 @@ proc datasheet::document {runs plots missing} {
     foreach {key title text} {
         ac "Gain and S11" "Voltage gain from the source's open-circuit voltage to RFOUT, and S11 in 50 ohm, at the four corners (ac bench). The band of 800 to 1000 MHz is shaded."
         nf "Noise figure" "Noise figure from .noise with coil loss at the four corners, with the source noise referred to 290 K (noise bench)."
-        wake "Wake-up" "Gain at 900 MHz of each RF period after EN rises, from a settled power-down and after a 40 ns EN-low pulse (wakeup bench)."
+        wake "Wake-up" "Gain at 900 MHz of each RF period after EN rises, from a settled power-down and after a 40 ns EN-low pulse (wakeup bench). At the slow corners the fast-start switch opens after the 300 ns mark, and its release leaves a brief 900 MHz transient at RFOUT while the gain stays within 1 dB."
         trim "Trim" "Core current of each mismatch sample before the search (code 16) and after it (trim bench)."
         layout "Layout of lna_core" "The drawn core from build/layout/lna_core.gds, rendered with the kit's layer properties."
     } {
