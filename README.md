@@ -18,8 +18,9 @@ a Q of 30 or better at 900 MHz, and its match is designed for a pad and ESD
 load of 200 fF on RFIN. RFOUT drives a mixer input of about 50 fF. In the
 receiver, EN powers the LNA up and down with the listen windows, and the gain
 is within 1 dB of its final value at most 300 ns after EN rises. At the slow
-corners the fast-start switch opens after the 300 ns mark (381 ns after EN at
-ss_cold and 394 ns at ss_hot, in the wakeup bench of the sign-off run below),
+corners the fast-start switch opens after the 300 ns mark (FS falls 381 ns
+after EN at ss_cold and 394 ns at ss_hot, in the wakeup bench of the sign-off
+run under Results),
 and its release leaves a brief 900 MHz transient at RFOUT while the gain stays
 within 1 dB.
 
@@ -80,8 +81,8 @@ The worst figure of each row over the four corners (tt; ss at 1.62 V and -40
 and 85 C; ff at 1.98 V and 85 C) and the trim's 40 mismatch samples, from
 `signoff run signoff/lna.toml` and `signoff run signoff/lna_core.toml` at
 commit 7321da8 on 2026-12-26 (both SIGNOFF PASS). lna_core is its extracted
-layout with M1's gate resistance, every other block its schematic, on the
-board of the datasheet. [doc/datasheet.md](doc/datasheet.md) gives every row.
+layout with M1's gate resistance, every other analog block its schematic, on
+the board of the datasheet. [doc/datasheet.md](doc/datasheet.md) gives every row.
 
 | row | worst | where | limit | status |
 |---|---|---|---|---|
@@ -101,8 +102,9 @@ board of the datasheet. [doc/datasheet.md](doc/datasheet.md) gives every row.
 
 The benches ac, noise, stability, startup, refloop, dac_sweep, comp_check,
 wakeup and powerdown also ran at the five crossings, where the process meets
-the other resistor and capacitor corner or the low supply, and every row held (run C13 in
-[doc/crossings.rst](doc/crossings.rst)); the trim and system benches did not.
+the other resistor and capacitor corner or the low supply, and every row held
+(run C13 in [doc/crossings.rst](doc/crossings.rst)); the trim and system
+benches did not.
 Still open, in `signoff/pending`: the design review's NF targets, READY's
 time, the drawings of lna_feed, lna_ref, lna_dac and lna_comp, and the low-gain
 range.
