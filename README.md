@@ -80,34 +80,35 @@ power-up blocks CODE_LOAD.
 The worst figure of each row over the four corners (tt; ss at 1.62 V and -40
 and 85 C; ff at 1.98 V and 85 C) and the trim's 40 mismatch samples, from
 `signoff run signoff/lna.toml` and `signoff run signoff/lna_core.toml` at
-commit 7321da8 on 2026-12-26 (both SIGNOFF PASS). lna_core is its extracted
-layout with M1's gate resistance, every other analog block its schematic, on
-the board of the datasheet. [doc/datasheet.md](doc/datasheet.md) gives every row.
+commit 7321da8 on 2026-12-26 (both SIGNOFF PASS). In the source column,
+"extracted core" is lna_core's extracted layout with M1's gate resistance and
+every other analog block its schematic, on the board of the datasheet.
+[doc/datasheet.md](doc/datasheet.md) gives every row, and what each bench
+holds of the logic.
 
-| row | worst | where | limit | status |
-|---|---|---|---|---|
-| gain, lowest over 800 to 1000 MHz | 22.82 dB | ff_hot | at least 18 dB | met |
-| NF, highest over 800 to 1000 MHz | 3.83 dB | ss_hot | at most 4.0 dB | met |
-| NF at tt, highest over the band (stretch) | 3.05 dB | tt | at most 2.5 dB | missed |
-| S11, highest over 800 to 1000 MHz | -10.21 dB | ff_hot | at most -8 dB | met |
-| wake to 1 dB of the final gain | 222.2 ns | ss_hot | at most 300 ns | met |
-| core current's error from 300 ns after EN | 4.39 % | ss_hot | at most 5 % | met |
-| core current after the trim search | 1.969 to 2.055 mA | ss_cold | 1.9 to 2.1 mA | met |
-| power, enabled and trimmed | 4.21 mW | tt | at most 9 mW | met |
-| current with EN low | 0.137 uA | ff_hot | at most 2 uA | met |
-| gain of the whole circuit on transistors after wake and search | 24.2 dB | ff_hot | at least 18 dB | met |
-| reference start-up to 5 % | 243.7 ns | ss_hot | at most 300 ns | met |
-| IIP3 and P1dB from the model (reported) | -8.84 and -18.45 dBm | ss_cold | none | reported |
-| drawn lna_core, bounding box (reported) | 9976 um2 | | none | reported |
+| row | worst | where | limit | status | source |
+|---|---|---|---|---|---|
+| gain, lowest over 800 to 1000 MHz | 22.82 dB | ff_hot | at least 18 dB | met | extracted core |
+| NF, highest over 800 to 1000 MHz | 3.83 dB | ss_hot | at most 4.0 dB | met | extracted core |
+| NF at tt, highest over the band (stretch) | 3.05 dB | tt | at most 2.5 dB | missed | extracted core |
+| S11, highest over 800 to 1000 MHz | -10.21 dB | ff_hot | at most -8 dB | met | extracted core |
+| wake to 1 dB of the final gain | 222.2 ns | ss_hot | at most 300 ns | met | extracted core |
+| core current's error from 300 ns after EN | 4.39 % | ss_hot | at most 5 % | met | extracted core |
+| core current after the trim search | 1.969 to 2.055 mA | ss_cold | 1.9 to 2.1 mA | met | extracted core |
+| power, enabled and trimmed | 4.21 mW | tt | at most 9 mW | met | extracted core |
+| current with EN low | 0.137 uA | ff_hot | at most 2 uA | met | extracted core |
+| gain of the whole circuit on transistors after wake and search | 24.2 dB | ff_hot | at least 18 dB | met | extracted core |
+| reference start-up to 5 % | 243.7 ns | ss_hot | at most 300 ns | met | lna_ref and lna_casc schematic |
+| IIP3 and P1dB from the model (reported) | -8.84 and -18.45 dBm | ss_cold | none | reported | model |
+| drawn lna_core, bounding box (reported) | 9976 um2 | | none | reported | layout |
 
 The benches ac, noise, stability, startup, refloop, dac_sweep, comp_check,
 wakeup and powerdown also ran at the five crossings, where the process meets
 the other resistor and capacitor corner or the low supply, and every row held
 (run C13 in [doc/crossings.rst](doc/crossings.rst)); the trim and system
-benches did not.
-Still open, in `signoff/pending`: the design review's NF targets, READY's
-time, the drawings of lna_feed, lna_ref, lna_dac and lna_comp, and the low-gain
-range.
+benches did not. Still open, in `signoff/pending`: the design review's NF
+targets, READY's time, the drawings of lna_feed, lna_ref, lna_dac and
+lna_comp, and the low-gain range.
 
 ## Building and testing
 
