@@ -83,8 +83,8 @@ and 85 C; ff at 1.98 V and 85 C) and the trim's 40 mismatch samples, from
 commit 7321da8 on 2026-12-26 (both SIGNOFF PASS). In the source column,
 "extracted core" is lna_core's extracted layout with M1's gate resistance and
 every other analog block its schematic, on the board of the datasheet.
-[doc/datasheet.md](doc/datasheet.md) gives every row, and what each bench
-holds of the logic.
+The datasheet gives every row, and what each bench holds of the
+logic.
 
 | row | worst | where | limit | status | source |
 |---|---|---|---|---|---|
@@ -105,7 +105,7 @@ holds of the logic.
 The benches ac, noise, stability, startup, refloop, dac_sweep, comp_check,
 wakeup and powerdown also ran at the five crossings, where the process meets
 the other resistor and capacitor corner or the low supply, and every row held
-(run C13 in [doc/crossings.rst](doc/crossings.rst)); the trim and system
+(run C13 in the record Crossings); the trim and system
 benches did not. Still open, in `signoff/pending`: the design review's NF
 targets, READY's time, the drawings of lna_feed, lna_ref, lna_dac and
 lna_comp, and the low-gain range.
@@ -124,7 +124,7 @@ signed off, and a SIGNOFF OPEN run has items still listed in `signoff/pending`.
 | `make sim CORNER=ss VDD=1.62 TEMP=-40` | ac, noise and wakeup benches at one corner (CORNER tt, ss or ff; VDD and TEMP move it) |
 | `make trim IREF=100u` | one search at tt on typical devices on the trim bench, printing the code, TRIM_DONE, TRIM_FAIL and the core current; it exits non-zero only where the search failed |
 | `make layout` | draws lna_core, runs Magic's full DRC, the kit's KLayout deck, netgen LVS and the extraction, all into build/layout, and checks that the netlists carry the gate resistance that the layout prints |
-| `make mismatch` | the trim bench over 100 mismatch samples at tt, ss_cold and ff_hot, outside CI, with a summary in build/mismatch/summary.txt (MISMATCH_CORNERS, MISMATCH_SAMPLES and JOBS narrow it); about an hour on 8 cores; its last run (M8 in doc/mismatch.rst) was on the DAC's previous fixed part and ended non-zero, as the code's mean less three sigma fell to 0.78 at ff_hot |
+| `make mismatch` | the trim bench over 100 mismatch samples at tt, ss_cold and ff_hot, outside CI, with a summary in build/mismatch/summary.txt (MISMATCH_CORNERS, MISMATCH_SAMPLES and JOBS narrow it); about an hour on 8 cores; its last run (M8 in the record Mismatch) was on the DAC's previous fixed part and ended non-zero, as the code's mean less three sigma fell to 0.78 at ff_hot |
 | `make crossings` | each block's shortest bench at the five crossings, then the DC code over 30 mismatch samples at every corner and crossing, outside CI, into build/crossings, with the report's tables at the end (CROSSINGS, CROSSINGS_BENCHES, CROSSINGS_SAMPLES and JOBS narrow it); it ends non-zero where a run fails or a row misses |
 | `make flow` | the stock OpenROAD flow on lna_trim into build/flow, printing the violations and the worst slack at the slow and fast corners |
 | `make model` | the model bench at one corner (CORNER, default tt, VDD and TEMP as for make sim): fits the model from its block runs, runs it in Icarus and prints the fitted parameters, the gain errors at 800, 900 and 1000 MHz, IIP3 and P1dB; it exits non-zero where a run fails or a model row misses; 2.7 to 3.5 minutes of one thread on a quiet machine |
